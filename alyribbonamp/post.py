@@ -1,0 +1,165 @@
+"""Figures from the benches' files, printed as 'name = number' for sign-off."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, sparams
+from .measure import MeasurementError
+
+FREQ = 28e9
+BAND = (1e9, 60e9)
+LOAD = 50.0
+
+
+def _folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# S-PARAMETERS
+
+def small_signal(folder):
+    freq, s = sparams.read_wrdata(folder / "sp.txt", 2)
+    k, delta = sparams.rollett(s)
+    s21 = sparams.at(freq, s[:, 1, 0], FREQ)
+    s11 = sparams.at(freq, s[:, 0, 0], FREQ)
+    k_min, k_freq = sparams.worst(freq, k, *BAND, min)
+    delta_max, delta_freq = sparams.worst(freq, delta, *BAND, max)
+    _print("gain_db", 20 * np.log10(abs(s21)))
+    _print("s11_db", 20 * np.log10(abs(s11)))
+    _print("k_min", k_min)
+    _print("k_min_ghz", k_freq / 1e9)
+    _print("delta_max", delta_max)
+    _print("delta_max_ghz", delta_freq / 1e9)
+
+
+def common_mode(folder):
+    freq, s = sparams.read_wrdata(folder / "cm.txt", 4)
+    differential, common = sparams.mixed_mode(freq, s)
+    for name, two_port in (("", common), ("dm_", differential)):
+        k, delta = sparams.rollett(two_port)
+        k_min, k_freq = sparams.worst(freq, k, *BAND, min)
+        delta_max, _ = sparams.worst(freq, delta, *BAND, max)
+        _print(f"{name}k_min", k_min)
+        _print(f"{name}k_min_ghz", k_freq / 1e9)
+        _print(f"{name}delta_max", delta_max)
+
+
+# DRIVE SWEEP
+
+# Columns of the drive record: wrdata writes a time column before every vector.
+DRIVE_VECTORS = ("rfout", "i_vccpa", "i_vcc", "i_vdd", "x1a", "x1b", "outp", "outn", "x2a", "x2b")
+
+
+def read_drive_record(path):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 2 * len(DRIVE_VECTORS) or table.shape[0] < 16:
+        raise MeasurementError(f"{path}: expected {2 * len(DRIVE_VECTORS)} columns and a whole record")
+    record = {"time": table[:, 0]}
+    for index, name in enumerate(DRIVE_VECTORS):
+        record[name] = table[:, 2 * index + 1]
+    return record
+
+
+def read_points(path):
+    try:
+        table = np.loadtxt(path, ndmin=2, comments="#")
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 5 or table.shape[0] < 3:
+        raise MeasurementError(f"{path}: expected rows of point, input power, source amplitude, start and stop")
+    return table
+
+
+def window(record, start, stop):
+    """The samples of one sweep point, from a cycle before its start to its stop."""
+    time = record["time"]
+    # The deck prints its times to six digits, so allow a little beyond the stop.
+    keep = (time >= start - 1 / FREQ) & (time <= stop + 1e-3 / FREQ)
+    if np.count_nonzero(keep) < 16 or time[keep][-1] < stop - 1e-2 / FREQ:
+        raise MeasurementError(f"the record does not cover {start:g} s to {stop:g} s")
+    return {name: values[keep] for name, values in record.items()}
+
+
+def drive_point(record, source_amplitude, supplies):
+    time = record["time"]
+    out = measure.phasor(time, record["rfout"], FREQ)
+    pout = measure.load_power(out, LOAD)
+    pin = measure.available_power(source_amplitude, LOAD)
+    # ngspice gives a source's current flowing into its positive node, so a supply's is negative.
+    stage_current = -measure.mean(time, record["i_vccpa"], FREQ)
+    total_dc = (supplies["vcc"] * (stage_current - measure.mean(time, record["i_vcc"], FREQ))
+                - supplies["vdd"] * measure.mean(time, record["i_vdd"], FREQ))
+    # The source is sin(w t), whose phasor is -j: the output's phase is taken against it.
+    phase = np.degrees(np.angle(out / -1j))
+    upper_vce_least = min(np.min(record["outp"] - record["x2a"]), np.min(record["outn"] - record["x2b"]))
+    return {
+        "pout": pout, "pin": pin, "phase": phase, "stage_ma": 1e3 * stage_current,
+        "pae": measure.pae(pout, pin, supplies["vcc"] * stage_current),
+        "pae_total": measure.pae(pout, pin, total_dc),
+        "upper_vce_least": upper_vce_least,
+    }
+
+
+def drive(folder, supplies):
+    points = read_points(folder / "drive_points")
+    record = read_drive_record(folder / "drive_record")
+    results = []
+    for number, pin_dbm, amplitude, start, stop in points:
+        result = drive_point(window(record, start, stop), amplitude, supplies)
+        if abs(measure.dbm(result["pin"]) - pin_dbm) > 0.01:
+            raise MeasurementError(f"point {int(number)}: the source amplitude does not give {pin_dbm} dBm")
+        results.append(result)
+    pin_dbm = measure.dbm([r["pin"] for r in results])
+    pout_dbm = measure.dbm([r["pout"] for r in results])
+    phase = [r["phase"] for r in results]
+    _, op1db = measure.p1db(pin_dbm, pout_dbm)
+    for index, result in enumerate(results):
+        _print(f"pout_p{index}_dbm", pout_dbm[index])
+        _print(f"idc_p{index}_ma", result["stage_ma"])
+        _print(f"upper_vce_least_p{index}_v", result["upper_vce_least"])
+    _print("gain_ss_db", pout_dbm[0] - pin_dbm[0])
+    _print("op1db_dbm", op1db)
+    _print("pae_peak_pct", 100 * max(r["pae"] for r in results))
+    _print("pae_total_pct", 100 * max(r["pae_total"] for r in results))
+    _print("ampm_deg", measure.ampm(pin_dbm, pout_dbm, phase, op1db - 3.0))
+    # The peak counts over the whole record, the settling between points too.
+    _print("vce_peak_v", max(np.max(record["x1a"]), np.max(record["x1b"])))
+
+
+def supplies_from_environment():
+    try:
+        return {"vdd": float(os.environ["SIGNOFF_VDD"]), "vcc": float(os.environ["SIGNOFF_VCC"])}
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"the corner's supplies are not in the environment: {error}") from error
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    benches = {"sp": small_signal, "cm": common_mode,
+               "drive": lambda folder: drive(folder, supplies_from_environment())}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m alyribbonamp.post {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]](_folder())
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

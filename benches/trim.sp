@@ -1,0 +1,58 @@
+alyribbonamp bias trim and quiescent current
+.include design/passives.sp
+.include design/alyribbonamp.sp
+.include benches/harness.inc
+
+* RF PORTS TERMINATED
+rsrc rfin 0 50
+rload rfout 0 50
+
+xdut rfin rfout vccpa vcc vdd 0 d4 d3 d2 d1 d0 iref cmp alyribbonamp
+
+.control
+
+
+* BEFORE TRIM
+* Mid code, idle current from a transient: the emitters warm up over a few ns.
+op
+let vhigh = v(vdd)
+alter vd4 dc = $&vhigh
+tran 0.1n 100n
+meas tran iq_pre avg vccpa#branch from=80n to=100n
+let iq_pre_ma = -1000*iq_pre
+echo "iq_pre_ma = $&iq_pre_ma"
+
+* SEARCH
+.include benches/trim_search.inc
+
+* AFTER TRIM
+tran 0.1n 100n
+meas tran iq avg vccpa#branch from=80n to=100n
+meas tran iq_early avg vccpa#branch from=60n to=80n
+meas tran ivcc avg vcc#branch from=80n to=100n
+meas tran ivdd avg vdd#branch from=80n to=100n
+let iq_ma = -1000*iq
+let settle_pct = 100*abs(iq - iq_early)/abs(iq)
+let pq_mw = -1000*(mean(v(vccpa))*iq + mean(v(vcc))*ivcc + mean(v(vdd))*ivdd)
+echo "iq_ma = $&iq_ma"
+echo "iq_settle_pct = $&settle_pct"
+echo "pq_mw = $&pq_mw"
+
+* STAGE TO REPLICA
+* Two stage emitters for every replica emitter at equal density, so the ratio is near 2.
+save all
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  save @q.xdut.xcore.xsense.xq{$n}.qnpn13g2[ic]
+end
+op
+let irep = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let irep = irep + @q.xdut.xcore.xsense.xq{$n}.qnpn13g2[ic]
+end
+let ratio = -vccpa#branch/irep
+echo "stage_replica_ratio = $&ratio"
+
+* ngspice 45 can crash while it frees a mismatch netlist after the run, so leave first.
+quit
+.endc
+.end

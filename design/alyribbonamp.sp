@@ -1,0 +1,24 @@
+* alyribbonamp top level
+.subckt alyribbonamp rfin rfout vccpa vcc vdd gnd d4 d3 d2 d1 d0 iref cmp
+xbalun_in rfin gnd inp inn gnd balun_in
+xcore inp inn outp outn vcc vdd gnd d4 d3 d2 d1 d0 iref cmp alyribbonamp_core
+xbalun_out outp outn rfout gnd vccpa balun_out
+.ends alyribbonamp
+
+* Everything between the baluns, so that the common-mode bench can reach the four-port
+.subckt alyribbonamp_core inp inn outp outn vcc vdd gnd d4 d3 d2 d1 d0 iref cmp
+
+* STAGE
+xstage inp inn x1a x1b x2a x2b outp outn vbce vcb gcba gcbb gnd rc_stage
+xcoils x1a x2a x1b x2b ribbon_coils
+
+* CB decoupling return
+* Kept here, outside the drawn core, because extraction gives no inductance.
+lgcba gcba gnd 15p
+lgcbb gcbb gnd 15p
+
+* BIAS
+xdac vdd vcc gnd d0 d1 d2 d3 d4 vbce bias_dac
+xcb vcc gnd vcb cb_bias
+xsense vdd gnd vbce iref cmp isense
+.ends alyribbonamp_core

@@ -28,3 +28,39 @@ signoff:
 
 clean:
 	rm -rf build
+
+# RECORDS
+# Runs too long for CI. Each writes its record under records/, failures too.
+RECORD := benches/record.sh
+RECORDS_CONFIG := benches/records.toml
+ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.txt records/hold.txt \
+	records/trim_nominal.txt records/trim_seeds.txt records/drive_corners.txt records/ballast.txt
+
+records: $(RECORD_FILES)
+
+records/dac_sweep.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) dac_sweep $(ALL_CORNERS) ""
+
+records/cmp_trip.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) ""
+
+records/bias_point.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) bias_point $(ALL_CORNERS) ""
+
+records/hold.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) hold tt,ss_cold,ff_hot ""
+
+records/trim_nominal.txt:
+	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "code|iq_ma|stage_replica_ratio" --samples 0
+
+records/trim_seeds.txt:
+	$(RECORD) $@ $(CONFIG) trim tt,ss_cold "code|iq_ma|stage_replica_ratio" --samples 20
+
+records/drive_corners.txt:
+	$(RECORD) $@ $(CONFIG) drive ss_hot,ss_cold,ff_hot ""
+
+records/ballast.txt:
+	benches/ballast.sh $@
+
+.PHONY: $(RECORD_FILES)

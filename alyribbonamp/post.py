@@ -104,12 +104,17 @@ def drive_point(record, source_amplitude, supplies):
                 - supplies["vdd"] * measure.mean(time, record["i_vdd"], FREQ))
     # The source is sin(w t), whose phasor is -j: the output's phase is taken against it.
     phase = np.degrees(np.angle(out / -1j))
+    # Bias drift over the measured cycles: the second half against the first.
+    start, stop = measure.whole_cycles(time, FREQ)
+    middle = time >= 0.5 * (start + stop)
+    early = -measure.mean(time[~middle], record["i_vccpa"][~middle], FREQ)
+    late = -measure.mean(time[middle], record["i_vccpa"][middle], FREQ)
     upper_vce_least = min(np.min(record["outp"] - record["x2a"]), np.min(record["outn"] - record["x2b"]))
     return {
         "pout": pout, "pin": pin, "phase": phase, "stage_ma": 1e3 * stage_current,
         "pae": measure.pae(pout, pin, supplies["vcc"] * stage_current),
         "pae_total": measure.pae(pout, pin, total_dc),
-        "upper_vce_least": upper_vce_least,
+        "upper_vce_least": upper_vce_least, "drift_pct": 100 * (late - early) / stage_current,
     }
 
 
@@ -130,6 +135,7 @@ def drive(folder, supplies):
         _print(f"pout_p{index}_dbm", pout_dbm[index])
         _print(f"idc_p{index}_ma", result["stage_ma"])
         _print(f"upper_vce_least_p{index}_v", result["upper_vce_least"])
+        _print(f"drift_p{index}_pct", result["drift_pct"])
     _print("gain_ss_db", pout_dbm[0] - pin_dbm[0])
     _print("op1db_dbm", op1db)
     _print("pae_peak_pct", 100 * max(r["pae"] for r in results))

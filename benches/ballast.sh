@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# Stage-to-replica ratio with every per-instance ballast scaled, in copies of the project.
+# usage: benches/ballast.sh RECORD
+set -uo pipefail
+record=$1
+root=$(pwd)
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+{
+  echo "# made by: make $record, which runs benches/ballast.sh: signoff sim signoff/alyribbonamp.toml trim"
+  echo "# --corner ss_hot,ss_cold --samples 0 in a copy of the project with the ballast length changed in"
+  echo "# rc_stage, isense and bias_dac alike (200u is the design); schematic netlists"
+  for length in 100u 200u 300u; do
+    copy="$work/ballast_$length"
+    mkdir -p "$copy"
+    git ls-files -z | xargs -0 cp --parents -t "$copy"
+    sed -i "s/rppd w=0.5u l=200u b=0/rppd w=0.5u l=$length b=0/" "$copy"/cells/{rc_stage,isense,bias_dac}.sp
+    echo "## ballast rppd w=0.5u l=$length"
+    (cd "$copy" && signoff sim signoff/alyribbonamp.toml trim --corner ss_hot,ss_cold --samples 0 2>&1 | grep -v "^Not a sign-off")
+    for log in "$copy"/build/signoff/alyribbonamp.sim.trim/spec/trim/*/run.log; do
+      echo "$(basename "$(dirname "$log")"): $(grep -E '^(code|iq_ma|stage_replica_ratio) = ' "$log" | tr '\n' ' ')"
+    done
+  done
+} > "$root/$record.tmp"
+mv "$root/$record.tmp" "$root/$record"

@@ -26,30 +26,29 @@ echo "iq_pre_ma = $&iq_pre_ma"
 .include benches/trim_search.inc
 
 * AFTER TRIM
+* The replica's emitters are saved for the stage-to-replica ratio, which is near 2 (two stage
+* emitters for every replica emitter at equal density).
+save all
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  save @q.xdut.xcore.xsense.xq{$n}.qnpn13g2[ic]
+end
 tran 0.1n 100n
 meas tran iq avg vccpa#branch from=80n to=100n
 meas tran iq_early avg vccpa#branch from=60n to=80n
 meas tran ivcc avg vcc#branch from=80n to=100n
 meas tran ivdd avg vdd#branch from=80n to=100n
+let replica = 0*time
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let replica = replica + @q.xdut.xcore.xsense.xq{$n}.qnpn13g2[ic]
+end
+meas tran irep avg replica from=80n to=100n
 let iq_ma = -1000*iq
 let settle_pct = 100*abs(iq - iq_early)/abs(iq)
 let pq_mw = -1000*(mean(v(vccpa))*iq + mean(v(vcc))*ivcc + mean(v(vdd))*ivdd)
+let ratio = -iq/irep
 echo "iq_ma = $&iq_ma"
 echo "iq_settle_pct = $&settle_pct"
 echo "pq_mw = $&pq_mw"
-
-* STAGE TO REPLICA
-* Two stage emitters for every replica emitter at equal density, so the ratio is near 2.
-save all
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @q.xdut.xcore.xsense.xq{$n}.qnpn13g2[ic]
-end
-op
-let irep = 0
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let irep = irep + @q.xdut.xcore.xsense.xq{$n}.qnpn13g2[ic]
-end
-let ratio = -vccpa#branch/irep
 echo "stage_replica_ratio = $&ratio"
 
 * ngspice 45 can crash while it frees a mismatch netlist after the run, so leave first.

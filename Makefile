@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all sp drive check test signoff records clean
+.PHONY: all sp drive plots check test signoff records clean
 
 all: sp drive
 
@@ -13,6 +13,10 @@ sp:
 
 drive:
 	$(SIM) drive --corner $(CORNER)
+
+# The PNG files in doc/ are made here from the runs above
+plots: all
+	$(PYTHON) -m alyribbonamp.plots $(CORNER)
 
 # CHECKS
 check: test signoff

@@ -8,7 +8,8 @@ alyribbonamp single-tone drive sweep at 28 GHz
 * of a second transient on this circuit, and a single run also starts each point from the last one.
 venvelope envelope 0 pwl(0 0 1n 0)
 brf src 0 v = v(envelope)*sin(2*pi*28e9*time)
-rsrc src rfin 50
+vsmall src small dc 0 ac 1 ; drives the AC gain estimate, zero in the transient
+rsrc small rfin 50
 rload rfout 0 50
 
 xdut rfin rfout vccpa vcc vdd 0 d4 d3 d2 d1 d0 iref cmp alyribbonamp
@@ -18,9 +19,14 @@ xdut rfin rfout vccpa vcc vdd 0 d4 d3 d2 d1 d0 iref cmp alyribbonamp
 
 * SWEEP PLAN
 * One point 20 dB below the estimated input P1dB as the phase reference, then seven in 1.5 dB steps
-* from 6 dB below to 3 dB above it.
+* from 6 dB below to 3 dB above it. The estimate moves with each corner's small-signal gain, taken
+* from an AC run at the trimmed bias, toward an OP1dB of 6.5 dBm.
+ac lin 1 28e9 28e9
+let small_gain = db(2*v(rfout))
+set small_gain = "$&small_gain"
 setplot const
-let pin_est = -5
+let pin_est = 6.5 + 1 - $small_gain
+echo "gain_ac_db = $small_gain"
 let offsets = vector(8)
 let offsets[0] = -20
 let offsets[1] = -6

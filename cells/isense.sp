@@ -11,37 +11,37 @@
 .param lref=4.24u                                      ; Rs'/Rs = 8.18
 
 * REPLICA
-xrb1 b1 vbce gnd rppd w=0.5u l=200u b=0  ; stage ballast, shared size
+xrb1 b1 vbce gnd rppd w=0.5u l=50u b=0  ; stage ballast, shared size
 xq1 rep b1 gnd gnd npn13G2 Nx=1  ; stage device, shared size
-xrb2 b2 vbce gnd rppd w=0.5u l=200u b=0
+xrb2 b2 vbce gnd rppd w=0.5u l=50u b=0
 xq2 rep b2 gnd gnd npn13G2 Nx=1
-xrb3 b3 vbce gnd rppd w=0.5u l=200u b=0
+xrb3 b3 vbce gnd rppd w=0.5u l=50u b=0
 xq3 rep b3 gnd gnd npn13G2 Nx=1
-xrb4 b4 vbce gnd rppd w=0.5u l=200u b=0
+xrb4 b4 vbce gnd rppd w=0.5u l=50u b=0
 xq4 rep b4 gnd gnd npn13G2 Nx=1
-xrb5 b5 vbce gnd rppd w=0.5u l=200u b=0
+xrb5 b5 vbce gnd rppd w=0.5u l=50u b=0
 xq5 rep b5 gnd gnd npn13G2 Nx=1
-xrb6 b6 vbce gnd rppd w=0.5u l=200u b=0
+xrb6 b6 vbce gnd rppd w=0.5u l=50u b=0
 xq6 rep b6 gnd gnd npn13G2 Nx=1
-xrb7 b7 vbce gnd rppd w=0.5u l=200u b=0
+xrb7 b7 vbce gnd rppd w=0.5u l=50u b=0
 xq7 rep b7 gnd gnd npn13G2 Nx=1
-xrb8 b8 vbce gnd rppd w=0.5u l=200u b=0
+xrb8 b8 vbce gnd rppd w=0.5u l=50u b=0
 xq8 rep b8 gnd gnd npn13G2 Nx=1
-xrb9 b9 vbce gnd rppd w=0.5u l=200u b=0
+xrb9 b9 vbce gnd rppd w=0.5u l=50u b=0
 xq9 rep b9 gnd gnd npn13G2 Nx=1
-xrb10 b10 vbce gnd rppd w=0.5u l=200u b=0
+xrb10 b10 vbce gnd rppd w=0.5u l=50u b=0
 xq10 rep b10 gnd gnd npn13G2 Nx=1
-xrb11 b11 vbce gnd rppd w=0.5u l=200u b=0
+xrb11 b11 vbce gnd rppd w=0.5u l=50u b=0
 xq11 rep b11 gnd gnd npn13G2 Nx=1
-xrb12 b12 vbce gnd rppd w=0.5u l=200u b=0
+xrb12 b12 vbce gnd rppd w=0.5u l=50u b=0
 xq12 rep b12 gnd gnd npn13G2 Nx=1
-xrb13 b13 vbce gnd rppd w=0.5u l=200u b=0
+xrb13 b13 vbce gnd rppd w=0.5u l=50u b=0
 xq13 rep b13 gnd gnd npn13G2 Nx=1
-xrb14 b14 vbce gnd rppd w=0.5u l=200u b=0
+xrb14 b14 vbce gnd rppd w=0.5u l=50u b=0
 xq14 rep b14 gnd gnd npn13G2 Nx=1
-xrb15 b15 vbce gnd rppd w=0.5u l=200u b=0
+xrb15 b15 vbce gnd rppd w=0.5u l=50u b=0
 xq15 rep b15 gnd gnd npn13G2 Nx=1
-xrb16 b16 vbce gnd rppd w=0.5u l=200u b=0
+xrb16 b16 vbce gnd rppd w=0.5u l=50u b=0
 xq16 rep b16 gnd gnd npn13G2 Nx=1
 xrs1 vdd rep gnd rppd w=5u l={lunit} b=0  ; unit 228.6 ohm, 0.875 mA and 200 mV in each
 xrs2 vdd rep gnd rppd w=5u l={lunit} b=0

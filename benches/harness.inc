@@ -17,7 +17,8 @@ rd1 d1s d1 500
 rd0 d0s d0 500
 
 * REFERENCE CURRENT
-iref iref 0 dc 0.875m
+.param iref_ma=0.875
+iref iref 0 dc {iref_ma*1m}
 
 * SAR input load
 ccmp cmp 0 5f

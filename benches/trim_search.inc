@@ -81,6 +81,8 @@ if const.trim_ok = 1
   echo "code = $trim_found"
 else
   echo "error: trim search ended at a rail with cmp unchanged"
+  * Stop here, so that no bench prints a figure at a bias the search could not set.
+  quit
 end
 
 * REDRAW CHECK AT MID CODE

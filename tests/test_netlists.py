@@ -55,6 +55,13 @@ def test_ballasts_are_equal_in_stage_replica_and_diode():
     assert len(sizes) == 1, sizes
 
 
+def test_dac_sweep_loads_vbce_with_the_same_ballast():
+    design = size(ballasted_instances("rc_stage")[0][1], "rppd")
+    loads = [line for line in instances(ROOT / "benches" / "dac_sweep.sp", "rppd") if line.split()[2] == "vbce"]
+    assert len(loads) == 48
+    assert {size(line, "rppd") for line in loads} == {design}
+
+
 def test_mirrored_devices_share_one_size():
     sizes = {size(device, "npn13G2") for cell in ("rc_stage", "isense", "bias_dac") for device, _ in ballasted_instances(cell)}
     assert sizes == {"npn13G2 Nx=1"}

@@ -20,12 +20,12 @@ xdut rfin rfout vccpa vcc vdd 0 d4 d3 d2 d1 d0 iref cmp alyribbonamp
 * SWEEP PLAN
 * One point 20 dB below the estimated input P1dB as the phase reference, then seven in 1.5 dB steps
 * from 6 dB below to 3 dB above it. The estimate moves with each corner's small-signal gain, taken
-* from an AC run at the trimmed bias, toward an OP1dB of 6.5 dBm.
+* from an AC run at the trimmed bias, toward an OP1dB of 8 dBm (6.2 to 9.5 dBm over the corners).
 ac lin 1 28e9 28e9
 let small_gain = db(2*v(rfout))
 set small_gain = "$&small_gain"
 setplot const
-let pin_est = 6.5 + 1 - $small_gain
+let pin_est = 8 + 1 - $small_gain
 echo "gain_ac_db = $small_gain"
 let offsets = vector(8)
 let offsets[0] = -20

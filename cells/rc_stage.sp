@@ -193,8 +193,8 @@ xrim mi gnd gnd rppd w=20u l=0.4u b=0 ; 9 ohm, near the 200 fF pair's reactance 
 
 xcoa outp mo cap_cmim w=8.1u l=8.1u ; 100 fF, tuned out by the output balun
 xcob outn mo cap_cmim w=8.1u l=8.1u ; 100 fF, tuned out by the output balun
-xrloa outp mo gnd rppd w=0.5u l=1.7u b=0 ; 1 kohm, 6% of the differential load
-xrlob outn mo gnd rppd w=0.5u l=1.7u b=0 ; 1 kohm, 6% of the differential load
+xrloa outp mo gnd rppd w=0.5u l=2.7u b=0 ; 1.5 kohm, 7% of the differential load
+xrlob outn mo gnd rppd w=0.5u l=2.7u b=0 ; 1.5 kohm, 7% of the differential load
 xrom mo mc gnd rppd w=10u l=0.26u b=0 ; 14 ohm, near the 100 fF pair's reactance at 60 GHz
 xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the midpoint resistor
 

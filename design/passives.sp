@@ -33,18 +33,21 @@ xcp rfin gnd cap_cmim w=2.1u l=2.1u ; 7 fF trim of the input match
 
 * OUTPUT BALUN
 * Primary split at the centre tap, which carries the stage supply. With k 0.8 and the
-* collector-side capacitance it presents about 37 + j57 ohm differential, which with the stage's
-* own output capacitance is the 125 ohm load line.
+* collector-side capacitance it presents about 26 + j71 ohm differential, which with the stage's
+* own output capacitance is a 200 ohm load line. The lower devices compress at a fixed base drive,
+* so the output power at 1 dB compression follows the gain from their junctions to this load.
+* A higher load line gains little more, because the balun loss and the upper devices' Vce
+* (down to about 0.4 V at 1 dB compression with vcc at 1.9 V) then take the increase.
 .subckt balun_out outp outn rfout gnd ct
 lo1 outp o1 108p
 ro1 o1 ct 1.58                      ; Q 12 at 28 GHz, carries half the collector DC
 lo2 o2 outn 108p
 ro2 ct o2 1.58                      ; Q 12 at 28 GHz, carries half the collector DC
-lsec rfout s1 120p
-rsec s1 gnd 1.76                    ; Q 12 at 28 GHz
+lsec rfout s1 62p                   ; fewer secondary turns raise the load line to 200 ohm
+rsec s1 gnd 0.91                    ; Q 12 at 28 GHz
 k1 lsec lo1 0.8
 k2 lsec lo2 0.8
 k3 lo1 lo2 0.4                      ; between the two halves of the primary
 xco outp outn cap_cmim w=2.1u l=2.1u ; 7 fF trim of the load line
-xcs rfout gnd cap_cmim w=7u l=7u    ; 75 fF, tunes the secondary
+xcs rfout gnd cap_cmim w=9.8u l=9.8u ; 145 fF, tunes the secondary
 .ends balun_out

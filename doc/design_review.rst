@@ -24,12 +24,18 @@ First review
      - serious
      - 16 separate Nx 1 CE devices a half, a replica of 16 at the same density, every one with its
        own base ballast (DC degeneration near 3).
-     - RESULT_R1
+     - Trim bench, 20 fixed seeds at tt and at ss_cold (``records/trim_seeds.txt``): Iq after
+       trim 13.45-14.97 mA at tt and 13.72-15.05 mA at ss_cold, stage-to-replica ratio sigma 2.2% and
+       2.1% of its mean. The iq_trim row in CI (20 seeds at every corner) holds at 12.98-15.05 mA.
+       Note that the ballast was later cut to 26 kohm (DC degeneration about 1.4) for the class-AB
+       rise (R5), which doubles this term against the plan.
    * - R2
      - The Iq error budget summed to 8.5% before the area term.
      - serious
      - Budget rebuilt on the kit's numbers (7.3% worst plus root sum).
-     - RESULT_R2
+     - Still open on paper. With the degeneration near 1.4 the area term alone is about 6.6% (3
+       sigma, from the seed runs above), so the budget no longer closes by hand. The 100 fixed samples
+       of the iq_trim row all hold, with 0.1 mA to spare at ff_cold.
    * - R3
      - PMOS DAC sources on a 1.08 V vdd leave saturation at high codes at ss_cold, so the search
        ends at 31 at a low bias.
@@ -37,36 +43,46 @@ First review
      - The DAC current is folded through an sg13_hv PMOS mirror on vcc into the ballasted diode.
        In the design the DAC's NMOS sources also sit on vcc (vdd only switches their gates). A
        search that ends at a rail prints an error and no figure.
-     - RESULT_R3
+     - DAC sweep at every corner (``records/dac_sweep.txt``): monotonic, DNL at most 0.012 LSB,
+       least saturation margin 0.13 V (ff_hot) in the DAC and 0.21 V (ss_cold) in the fold. Codes 0 and
+       31 give 7.7-9.95 mA and 16.8-21.7 mA of stage current, so 14 mA is inside the range at every
+       corner. Iref of 0.3 and 2.0 mA at ss_cold and ff_hot (``records/trim_rails.txt``): every search
+       ends at a rail, prints its error and no figure.
    * - R4
      - With a fixed LSB the half-LSB offset is not half an LSB once the unit current spreads.
      - minor
      - Budgeted as 2% worst.
-     - RESULT_R4
+     - Part of the iq_trim row (above). Not separated from the other terms.
    * - R5
      - At vcc 1.9 V class A at 7 mA a side gives about 5.7 dBm, below 6 dBm.
      - serious
      - Class AB with a 120-130 ohm differential load, output balun k of 0.8, PAE on the collector
        power with the all-supply figure beside it.
-     - RESULT_R5
+     - RESULT_R5_STAGE
    * - R6
      - vcb = 0.8 vcc moves x2 by 0.29 V over corners: Q1 saturates at ss_cold, Vce nears 1.5 V at
        ff_hot.
      - serious
      - cb_bias is a Vbe multiplier (1.8 Vbe of a device at the stage's density) under a small
        share of vcc, so that the low vcc and high Vbe of the slow corners offset each other.
-     - RESULT_R6
+     - Operating point after trim at every corner (``records/bias_point.txt``): x2 from 0.703 V
+       (ss_hot) to 0.796 V (ff_cold), inside 0.75 +- 0.05 V with 3 to 4 mV to spare. Q1's Vbc from
+       0.011 V (ff_hot) to 0.159 V (ss_cold). Q1's Vbc under drive is not printed yet.
    * - R7
      - The 5T OTA balances at vdd - Vsg while an inverter trips near vdd/2: offset, and a band
        where cmp is neither 0 nor 1.
      - minor
      - A PMOS common-source stage matched to the mirror, then two inverters.
-     - RESULT_R7
+     - Comparator trip over +-3 LSB of Iref at every corner (``records/cmp_trip.txt``): the trip
+       lies within 0.0025 LSB of balance (the sweep's step) and cmp reaches 5 uV and vdd. OTA offset over
+       20 fixed seeds at tt (``records/cmp_offset.txt``): sigma 0.79 mV, 3 sigma 2.4 mV. The cosim case
+       (Iref 1/16 LSB from a code edge) waits for the SystemVerilog SAR.
    * - R8
      - One 2 pF cap at the CB bases self-resonates near 30 GHz with its feed.
      - minor
      - Eight 385 fF cap_cmim a CB base, each with 15 pH of feed, self-resonant near 66 GHz.
-     - RESULT_R8
+     - Designed by hand (resonance near 66 GHz, about 1.1 ohm at 28 GHz), not simulated on its
+       own. The sp and cm benches carry the 15 pH feeds: RESULT_R8_STAGE
    * - R9
      - The flow bench printed figures that no locked row reads.
      - minor
@@ -76,36 +92,40 @@ First review
      - Measurement faults against spec rows would rerun the drive sweep at every corner.
      - minor
      - The measurement faults run the measurement's pytest files.
-     - RESULT_R10
+     - The two measurement faults run the pytest files and take 4 s in CI.
    * - R11
      - A ballast scaled by the count of emitters it feeds does not degenerate like the stage's
        separate ballasts, so the stage-to-replica ratio moves with the ballast drop.
      - serious
-     - One ballast size for every instance of the stage, the replica and the mirror diode; a test
+     - One ballast size for every instance of the stage, the replica and the mirror diode. A test
        compares the three files.
-     - RESULT_R11
+     - Trim with mismatch off at ss_hot and ss_cold with the ballast at half, once and 1.5 times
+       the design (``records/ballast.txt``): the ratio moves by 0.46% at both corners.
    * - R12
      - The replica's collector sits higher than the stage's, so Early effect and self-heating give a
        systematic ratio error.
      - serious
      - The mean is cancelled through the Rs'/Rs ratio (8.18) with the half-LSB offset.
-     - RESULT_R12
+     - Trim with mismatch off at every corner (``records/trim_nominal.txt``): ratio 1.921
+       (ff_cold) to 1.983 (ss_hot), Iq after trim 13.74-14.15 mA. The fast corners sit 2 to 3% below
+       the slow ones.
    * - R13
      - At ff_hot the inverter's threshold sits far from the OTA's balance, so cmp sticks over a band
        of about 1 LSB.
      - serious
      - As R7.
-     - RESULT_R13
+     - As R7, every corner.
    * - R14
      - A 100 ohm load clips at 1.9 V, and a 300 pH interstage coil adds to the lower Vce.
      - serious
      - Load 120-130 ohm, L_dm 110 pH.
-     - RESULT_R14
+     - RESULT_R14_STAGE
    * - R15
      - Eight points 3 dB apart can straddle OP1dB - 3 dB and miss the largest AM-PM.
      - serious
      - One reference point and seven 1.5 dB apart, AM-PM interpolated at OP1dB - 3 dB.
-     - RESULT_R15
+     - ``tests/test_measure.py::test_ampm_reaches_exactly_three_degrees_at_the_limit`` passes:
+       the sweep peaks at 2.67 deg at a point and the interpolated value, 3.03 deg, is returned.
 
 Second review
 -------------
@@ -125,17 +145,22 @@ Second review
      - serious
      - The CB decoupling caps return through their own ports (gcba, gcbb), and the top level puts
        15 pH from each to ground, outside the drawn cell, so every extracted run keeps it.
-     - RESULT_S1
+     - Fixed in the netlist. No extracted run exists yet (rc_stage is not drawn), so the case
+       is shown only on the schematic, where the sp and cm benches already carry the 15 pH.
    * - S2
      - A code trimmed at -20 C and held at 85 C (or the reverse) may leave 8%.
      - serious
      - The DAC's unit current sums a Vbe/R part and a peaking (PTAT-like) part, both fed from
        resistors, so it moves little with temperature.
-     - RESULT_S2
+     - Trim at one end of the range, then the code held at the other (``records/hold.txt``):
+       ss_cold 13.94 mA trimmed at -20 C, 13.86 mA at 85 C; ff_hot 13.80 mA at 85 C, 13.37 mA at -20
+       C; tt 13.74 mA at 27 C, 13.58 mA at -20 C. The largest move is -3.1%, so a held code stays
+       inside 8% and no re-trim rule is set.
    * - S3
      - A search that changes the bits with alterparam and reset may draw the mismatch anew at every
        bit.
      - serious
      - The search moves the bits with alter on their sources, never reset, and compares a
        mismatch-sensitive node at mid code before and after the search.
-     - RESULT_S3
+     - Every bench that trims prints ``trim_redraw_uv``. In every run recorded here it is
+       below 1e-4 uV, against an error threshold of 1 uV.

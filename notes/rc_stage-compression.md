@@ -30,3 +30,37 @@ in the drive testbench was moved to -10 dBm, which puts the sweep back at -6 to 
 The shorter ballast has less capacitance to the substrate, so each base presents less capacitance.
 S11 at 28 GHz fell from -13.4 dB to -7.4 dB at tt and -4.5 dB at ff_cold. The input balun was not
 retuned.
+
+## Attempt 3: load line and output damping
+With the ballast at 26 kohm the output P1dB was 4.81 dBm at ss_hot and 5.54 dBm at ss_cold. The
+gain drop against input power does not change with the load, so the lower devices compress at a
+fixed junction swing, and only the gain from the junctions to the output port raises the output
+P1dB. Two changes add that gain:
+
+- The output balun's secondary is 62 pH with 145 fF (was 120 pH with 75 fF). The differential load
+  at the collectors rises from 119 ohm to about 200 ohm, still resonant at 28 GHz. A 220 ohm load
+  gave only 0.01 dB more, because the balun loss and the upper devices' Vce take the rest.
+- The output damping resistors are 1.5 kohm each (were 1 kohm), so they take less of the signal.
+
+| corner | S21 | OP1dB | peak PAE | AM-PM | lower Vce peak |
+|---|---|---|---|---|---|
+| tt | 19.54 dB | 8.19 dBm | 24.6% | 1.49 deg | 1.02 V |
+| ss_hot | 16.49 dB | 6.17 dBm | 22.3% | 0.97 deg | 1.01 V |
+| ss_cold | 18.67 dB | 6.97 dBm | 23.5% | 0.71 deg | 1.02 V |
+| ff_cold | 21.63 dB | 9.49 dBm | 24.0% | 2.56 deg | 1.08 V |
+| ff_hot | 18.96 dB | 9.46 dBm | 28.9% | 3.04 deg | 1.23 V |
+
+The ff_hot row comes from a copy of the drive testbench with its sweep placed for an output P1dB
+of 9 dBm, because the product sweep never reaches 1 dB of compression there (see below).
+
+At 1 dB compression the upper devices keep only 0.23 V of Vce at tt and about 0.4 V at ss_hot.
+The compression curve still shows no sign of their saturation.
+
+The AM-PM at ff_hot is 3.04 deg, above its 3 deg limit. It is now read up to 6.5 dBm of output,
+where the upper devices keep only about 0.5 V of Vce. This attempt is therefore not complete.
+A slightly lower load line, or retuning the output balun for flat phase at ff_hot, is the next step.
+
+The drive testbench places its sweep for an output P1dB of 6.5 dBm. At ff_hot the new output
+P1dB lies beyond the top point, so the product testbench cannot measure it, and at ff_cold the top
+point is compressed by only 1.02 dB. The sweep estimate must move up by about 2.5 dB before the
+fast corners can be signed off.

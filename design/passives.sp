@@ -1,17 +1,17 @@
 * RIBBON-CELL INTERSTAGE
 * Lb is wound from x2b back to x1b, so with a positive K the differential current aids in both
 * coils (L_dm = L(1+k)) and the common-mode current cancels (L_cm = L(1-k)).
-* Each coil alone has Q 12 at 28 GHz (1.16 ohm), split into a DC part and a skin-effect branch
+* Each coil alone has Q 12 at 28 GHz (0.94 ohm), split into a DC part and a skin-effect branch
 * whose resistance rises above 20 GHz.
 .subckt ribbon_coils x1a x2a x1b x2b
-la x1a sa1 79p                      ; L_dm 110 pH, omega L_dm I_peak near 0.23 V at 12 mA
-ra sa1 sa2 0.463                    ; DC part, 40% of the loss at 28 GHz
-rsa sa2 x2a 1.05                    ; skin effect, 0.695 ohm at 28 GHz
-lsa sa2 x2a 8.35p                   ; skin-effect corner at 20 GHz
-lb x2b sb1 79p                      ; L_dm 110 pH, omega L_dm I_peak near 0.23 V at 12 mA
-rb sb1 sb2 0.463                    ; DC part, 40% of the loss at 28 GHz
-rsb sb2 x1b 1.05                    ; skin effect, 0.695 ohm at 28 GHz
-lsb sb2 x1b 8.35p                   ; skin-effect corner at 20 GHz
+la x1a sa1 64p                      ; L_dm 90 pH, omega L_dm I_peak near 0.19 V at 12 mA
+ra sa1 sa2 0.375                    ; DC part, 40% of the loss at 28 GHz
+rsa sa2 x2a 0.849                   ; skin effect, 0.563 ohm at 28 GHz
+lsa sa2 x2a 6.75p                   ; skin-effect corner at 20 GHz
+lb x2b sb1 64p                      ; L_dm 90 pH, omega L_dm I_peak near 0.19 V at 12 mA
+rb sb1 sb2 0.375                    ; DC part, 40% of the loss at 28 GHz
+rsb sb2 x1b 0.849                   ; skin effect, 0.563 ohm at 28 GHz
+lsb sb2 x1b 6.75p                   ; skin-effect corner at 20 GHz
 kab la lb 0.4                       ; coupling of a base line laid beside the collector line
 .ends ribbon_coils
 

@@ -56,8 +56,9 @@ First review
    * - R5
      - At vcc 1.9 V class A at 7 mA a side gives about 5.7 dBm, below 6 dBm.
      - serious
-     - Class AB with a 120-130 ohm differential load, output balun k of 0.8, PAE on the collector
-       power with the all-supply figure beside it.
+     - Class AB, PAE on the collector power with the all-supply figure beside it. The plan's 120-130
+       ohm load gave 4.8 dBm at ss_hot once the design ran, so the ballast was cut to 26 kohm (the
+       average current can then rise under drive) and the output balun now presents about 200 ohm.
      - RESULT_R5_STAGE
    * - R6
      - vcb = 0.8 vcc moves x2 by 0.29 V over corners: Q1 saturates at ss_cold, Vce nears 1.5 V at
@@ -118,7 +119,8 @@ First review
    * - R14
      - A 100 ohm load clips at 1.9 V, and a 300 pH interstage coil adds to the lower Vce.
      - serious
-     - Load 120-130 ohm, L_dm 110 pH.
+     - L_dm 110 pH. The load is about 200 ohm (see R5), so the upper device's least Vce is printed
+       for every point of the drive sweep.
      - RESULT_R14_STAGE
    * - R15
      - Eight points 3 dB apart can straddle OP1dB - 3 dB and miss the largest AM-PM.

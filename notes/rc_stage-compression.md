@@ -64,3 +64,39 @@ A slightly lower load line, or retuning the output balun for flat phase at ff_ho
 The drive testbench then placed its sweep for an output P1dB of 6.5 dBm, and at ff_hot the new
 P1dB lay beyond the top point. The placement now aims at 8 dBm. With it the product testbench
 gives 9.56 dBm and 3.16 deg at ff_hot.
+
+## Attempt 4: AM-PM at ff_hot
+With the drive testbench placing its sweep toward an output P1dB of 8 dBm, the AM-PM at ff_hot read
+3.16 deg at 6.56 dBm of output. The phase lags with drive, and the lag is already larger at the
+lower collectors (x1) than at the output. It grows fastest once the upper devices' least Vce falls
+below about 0.6 V.
+
+We compared changes on a copy of the drive testbench with four points (the reference and the three
+around the AM-PM point). It reproduced the product figure exactly. Phase shifts at ff_hot:
+
+| change | S21 (AC) | phase at 6.56 dBm | phase near 7.1 dBm |
+|---|---|---|---|
+| none | 19.0 dB | -3.16 deg | -3.57 deg |
+| L_dm 118 pH (k 0.49) | 19.2 dB | -2.99 deg | -3.38 deg |
+| L_dm 90 pH (L 64 pH, k 0.4) | 18.4 dB | -2.74 deg | -3.15 deg |
+| output trim 20 fF (was 7 fF) | 19.4 dB | -2.86 deg | -3.18 deg |
+
+The larger interstage inductance and the output trim both raise the gain, so the output P1dB and
+the power at which AM-PM is read move up with it, and the gain at a fixed backoff is lost again.
+The smaller inductance lowers the gain but compresses less at a given output power, so we kept it.
+The coils are now 64 pH each with k 0.4 (L_dm 90 pH), and their resistances were scaled to keep
+Q 12 at 28 GHz.
+
+| corner | bench | S21 | OP1dB | peak PAE | AM-PM | lower Vce peak | K |
+|---|---|---|---|---|---|---|---|
+| ff_hot | drive | 18.34 dB (AC) | 9.89 dBm | 27.6% | 2.98 deg | 1.13 V | |
+| ss_hot | drive | 16.05 dB (AC) | 6.37 dBm | 25.0% | 1.01 deg | 1.03 V | |
+| ff_cold | drive | 20.95 dB (AC) | 9.87 dBm | 26.9% | 2.51 deg | 1.15 V | |
+| ff_cold | sp, cm | 20.95 dB | | | | | DM 6.08, CM 1.95 |
+| tt | sp, cm | 18.99 dB | | | | | DM 8.05, CM 2.31 |
+
+The output P1dB rose at both hot corners (ss_hot from 6.18 to 6.37 dBm), and the least common-mode K
+at ff_cold rose from 1.15 to 1.95. The AM-PM at ff_hot meets its limit by only 0.02 deg, because the
+higher output P1dB moves the point at which it is read up by 0.33 dB. The lag follows the upper
+devices' Vce, which is near 0.42 V at that point, so more headroom for the upper devices at the fast
+corners (a lower CB base voltage or smaller CB devices) is the next step. Neither has been tried.

@@ -13,10 +13,10 @@ runs="build/signoff/$(basename "$config" .toml).sim.$bench/spec/$bench"
   signoff sim "$config" "$bench" --corner "$corners" "$@" 2>&1
   echo "# exit status $?"
   if [ -n "$figures" ]; then
-    echo "# per run, from each run.log"
+    echo "# per run, from each run.log and post.log"
     for log in "$runs"/*/run.log; do
       [ -f "$log" ] || continue
-      values=$(grep -E "^($figures) = " "$log" | tr '\n' ' ')
+      values=$(cat "$log" "$(dirname "$log")/post.log" 2>/dev/null | grep -E "^($figures) = " | tr '\n' ' ')
       echo "$(basename "$(dirname "$log")"): ${values:-no figure printed}"
     done
   fi

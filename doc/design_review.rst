@@ -59,7 +59,10 @@ First review
      - Class AB, PAE on the collector power with the all-supply figure beside it. The plan's 120-130
        ohm load gave 4.8 dBm at ss_hot once the design ran, so the ballast was cut to 26 kohm (the
        average current can then rise under drive) and the output balun now presents about 200 ohm.
-     - RESULT_R5_STAGE
+     - Drive at ss_hot, ss_cold and ff_hot (``records/drive_corners.txt``): OP1dB 6.37, 7.24 and
+       9.89 dBm, peak PAE 25.0, 25.8 and 27.6% (all-supply 17.4, 18.3 and 19.5%). The stage current
+       rises from about 14 mA to 15.0-17.9 mA at OP1dB. At OP1dB the upper devices keep about 0.42 V of
+       Vce at ss_hot, 0.3 V at ss_cold and 0.2 V at ff_hot, and 0.13-0.21 V at the sweep's top point. This run took three attempts, kept in ``notes/rc_stage-compression.md``.
    * - R6
      - vcb = 0.8 vcc moves x2 by 0.29 V over corners: Q1 saturates at ss_cold, Vce nears 1.5 V at
        ff_hot.
@@ -83,7 +86,8 @@ First review
      - minor
      - Eight 385 fF cap_cmim a CB base, each with 15 pH of feed, self-resonant near 66 GHz.
      - Designed by hand (resonance near 66 GHz, about 1.1 ohm at 28 GHz), not simulated on its
-       own. The sp and cm benches carry the 15 pH feeds: RESULT_R8_STAGE
+       own. The sp and cm benches carry the 15 pH feeds: CM K at least 1.95 and DM K (balun to balun) at least 6.08, both at
+       ff_cold, in the CI run.
    * - R9
      - The flow bench printed figures that no locked row reads.
      - minor
@@ -119,9 +123,10 @@ First review
    * - R14
      - A 100 ohm load clips at 1.9 V, and a 300 pH interstage coil adds to the lower Vce.
      - serious
-     - L_dm 110 pH. The load is about 200 ohm (see R5), so the upper device's least Vce is printed
+     - L_dm 90 pH. The load is about 200 ohm (see R5), so the upper device's least Vce is printed
        for every point of the drive sweep.
-     - RESULT_R14_STAGE
+     - Drive at ss_cold and ff_hot (``records/drive_corners.txt``): OP1dB 7.24 and 9.89 dBm, lower
+       device Vce peak 1.05 and 1.13 V. The highest over the corners in the CI run is 1.15 V (ff_cold).
    * - R15
      - Eight points 3 dB apart can straddle OP1dB - 3 dB and miss the largest AM-PM.
      - serious

@@ -35,7 +35,36 @@ a reference current.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/alyribbonamp.toml` (the run that `make check` and CI make) on the
+commit that carries this table, all on the schematic netlists: no block is drawn yet. "Worst" is the
+worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and over 20 fixed
+mismatch seeds a corner for iq_trim.
+
+| row | limit | tt | worst, where | met |
+|---|---|---|---|---|
+| gain_28g_tt | >= 6 dB | 18.99 dB | | yes |
+| op1db_tt | >= 6 dBm | 8.50 dBm | | yes |
+| gain_28g | >= 6 dB | 18.99 dB | 16.05 dB (ss_hot) | yes |
+| op1db | >= 6 dBm | 8.50 dBm | 6.37 dBm (ss_hot) | yes |
+| pae_peak | >= 15 % | 27.6 % | 25.0 % (ss_hot) | yes |
+| ampm | <= 3 deg | 1.54 deg | 2.98 deg (ff_hot) | yes |
+| vce_lower_peak | <= 1.5 V | 1.07 V | 1.15 V (ff_cold) | yes |
+| k_dm | >= 1 | 8.05 | 6.08 (ff_cold) | yes |
+| delta_dm | <= 1 | 0.918 | 0.932 (ff_cold) | yes |
+| k_cm | >= 1 | 2.31 | 1.95 (ff_cold) | yes |
+| delta_cm | <= 1 | 0.861 | 0.865 (ss_cold) | yes |
+| iq_trim | 12.88 to 15.12 mA | 13.45 to 14.97 mA | 12.98 mA (ff_cold) to 15.05 mA (ss_cold) | yes |
+| iq_pretrim (reported) | | 14.07 mA | 12.40 mA (ss_hot) to 16.07 mA (ff_hot) | |
+| pq_total | <= 60 mW | 42.2 mW | | yes |
+| s11 (stretch) | <= -10 dB | -7.09 dB | -4.52 dB (ff_cold) | no |
+| model_gain, imd3 (stretch), sar_logic, sar_cosim, flow_setup, flow_hold, flow_violations | | | | not built yet |
+
+Every item not met stands in `signoff/pending` with its reason, so the run ends in `SIGNOFF OPEN`.
+The margins that matter most are AM-PM at ff_hot (0.02 deg), OP1dB at ss_hot (0.37 dB) and the
+trimmed current at ff_cold and ss_cold (about 0.1 mA each side). The long runs behind the design
+review (`doc/design_review.rst`) are kept in `records/`, each naming the make target that made it.
+The plots `doc/sparams_tt.png` and `doc/drive_tt.png` are made by `make plots` from the `make` runs
+at tt.
 
 ## Use
 

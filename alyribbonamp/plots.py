@@ -36,10 +36,7 @@ def small_signal_plot(folder, target, corner):
 
 
 def drive_plot(folder, target, corner, supplies):
-    points = post.read_points(folder / "drive_points")
-    record = post.read_drive_record(folder / "drive_record")
-    results = [post.drive_point(post.window(record, start, stop), amplitude, supplies)
-               for _, _, amplitude, start, stop in points]
+    _, results = post.drive_results(folder, supplies)
     pin = measure.dbm([r["pin"] for r in results])
     pout = measure.dbm([r["pout"] for r in results])
     phase = measure.unwrap_deg([r["phase"] for r in results])

@@ -118,7 +118,8 @@ def drive_point(record, source_amplitude, supplies):
     }
 
 
-def drive(folder, supplies):
+def drive_results(folder, supplies):
+    """The drive record and each sweep point's measurements."""
     points = read_points(folder / "drive_points")
     record = read_drive_record(folder / "drive_record")
     results = []
@@ -127,6 +128,11 @@ def drive(folder, supplies):
         if abs(measure.dbm(result["pin"]) - pin_dbm) > 0.01:
             raise MeasurementError(f"point {int(number)}: the source amplitude does not give {pin_dbm} dBm")
         results.append(result)
+    return record, results
+
+
+def drive(folder, supplies):
+    record, results = drive_results(folder, supplies)
     pin_dbm = measure.dbm([r["pin"] for r in results])
     pout_dbm = measure.dbm([r["pout"] for r in results])
     phase = [r["phase"] for r in results]

@@ -16,7 +16,6 @@ setplot const
 let trim_vhi = $trim_vhi
 let trim_vhalf = trim_vhi/2
 let trim_code = 0
-let trim_ok = 1
 setplot $trim_plot
 
 * PROBE AT MID CODE
@@ -32,9 +31,9 @@ if $trim_same = 0
 end
 set trim_plot = "$curplot"
 * $& keeps six digits, so the probe is carried over in two parts.
-let trim_tmp = floor(1e4*v(xdut.xcore.xsense.rep))
+let trim_tmp = floor(1e4*v(xdut.xcore.xsense.sense))
 set trim_probe_hi = "$&trim_tmp"
-let trim_tmp = 1e5*(1e4*v(xdut.xcore.xsense.rep) - floor(1e4*v(xdut.xcore.xsense.rep)))
+let trim_tmp = 1e5*(1e4*v(xdut.xcore.xsense.sense) - floor(1e4*v(xdut.xcore.xsense.sense)))
 set trim_probe_lo = "$&trim_tmp"
 setplot const
 let trim_probe_before = 1e-4*$trim_probe_hi + 1e-9*$trim_probe_lo
@@ -66,24 +65,22 @@ foreach trim_source vd4 vd3 vd2 vd1 vd0
   set trim_weight = "$&trim_tmp"
 end
 
-* A search that kept every bit or none never saw cmp change, so the range was not enough.
+* A search that kept every bit or none never saw cmp change: the part would stay at that rail, so the
+* bench goes on and judges the current there.
 setplot const
+let trim_rail = 0
 if trim_code = 0
-  let trim_ok = 0
+  let trim_rail = 1
 end
 if trim_code = 31
-  let trim_ok = 0
+  let trim_rail = 1
 end
 setplot $trim_plot
 let trim_tmp = const.trim_code
 set trim_found = "$&trim_tmp"
-if const.trim_ok = 1
-  echo "code = $trim_found"
-else
-  echo "error: trim search ended at a rail with cmp unchanged"
-  * Stop here, so that no bench prints a figure at a bias the search could not set.
-  quit
-end
+echo "code = $trim_found"
+let trim_tmp = const.trim_rail
+echo "trim_rail = $&trim_tmp"
 
 * REDRAW CHECK AT MID CODE
 alter vd4 dc = $trim_vhi
@@ -97,7 +94,7 @@ if $trim_same = 0
   echo "error: the trim search's operating point did not converge"
 end
 set trim_plot = "$curplot"
-let trim_redraw_uv = 1e6*abs(v(xdut.xcore.xsense.rep) - const.trim_probe_before)
+let trim_redraw_uv = 1e6*abs(v(xdut.xcore.xsense.sense) - const.trim_probe_before)
 echo "trim_redraw_uv = $&trim_redraw_uv"
 if trim_redraw_uv > 1
   echo "error: the trim search redrew the mismatch"

@@ -9,7 +9,7 @@ xbalun_out outp outn rfout gnd vccpa balun_out
 .subckt alyribbonamp_core inp inn outp outn vcc vdd gnd d4 d3 d2 d1 d0 iref cmp
 
 * STAGE
-xstage inp inn x1a x1b x2a x2b outp outn vbce vcb gcba gcbb gnd rc_stage
+xstage inp inn x1a x1b x2a x2b outp outn vbce vcb gcba gcbb rep gnd rc_stage
 xcoils x1a x2a x1b x2b ribbon_coils
 
 * CB decoupling return
@@ -20,5 +20,5 @@ lgcbb gcbb gnd 15p
 * BIAS
 xdac vdd vcc gnd d0 d1 d2 d3 d4 vbce bias_dac
 xcb vcc gnd vcb cb_bias
-xsense vdd gnd vbce iref cmp isense
+xsense vcc vdd gnd rep vcb iref cmp isense
 .ends alyribbonamp_core

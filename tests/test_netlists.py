@@ -45,13 +45,13 @@ def ballasted_instances(cell):
     return found
 
 
-@pytest.mark.parametrize("cell, count", [("rc_stage", 32), ("isense", 16), ("bias_dac", 4)])
+@pytest.mark.parametrize("cell, count", [("rc_stage", 48), ("bias_dac", 4)])
 def test_every_emitter_of_the_mirror_has_its_own_ballast(cell, count):
     assert len(ballasted_instances(cell)) == count
 
 
 def test_ballasts_are_equal_in_stage_replica_and_diode():
-    sizes = {size(resistor, "rppd") for cell in ("rc_stage", "isense", "bias_dac") for _, resistor in ballasted_instances(cell)}
+    sizes = {size(resistor, "rppd") for cell in ("rc_stage", "bias_dac") for _, resistor in ballasted_instances(cell)}
     assert len(sizes) == 1, sizes
 
 
@@ -63,7 +63,7 @@ def test_dac_sweep_loads_vbce_with_the_same_ballast():
 
 
 def test_mirrored_devices_share_one_size():
-    sizes = {size(device, "npn13G2") for cell in ("rc_stage", "isense", "bias_dac") for device, _ in ballasted_instances(cell)}
+    sizes = {size(device, "npn13G2") for cell in ("rc_stage", "bias_dac") for device, _ in ballasted_instances(cell)}
     assert sizes == {"npn13G2 Nx=1"}
 
 

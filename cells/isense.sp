@@ -1,10 +1,10 @@
 .subckt isense vcc vdd gnd rep vcb iref cmp
 
 * Rs is eight rppd units in parallel and Rs' one unit of the same width, so every unit carries
-* 0.875 mA at 200 mV and their heating and voltage coefficients cancel. The unit body is 51.9 ohm/um
-* at w = 5u, plus 14 ohm of heads. Tune lref (2.3% per 0.1 um) to move the trimmed Iq, never lunit.
-.param lunit=4.14u                                     ; 228.9 ohm, Rs = 28.6 ohm
-.param lref=4.24u                                      ; Rs'/Rs = 8.18
+* 0.875 mA at 200 mV and their heating and voltage coefficients cancel. The unit body is 26 ohm/um
+* at w = 10u, plus about 7 ohm of heads. Tune lref (1.2% per 0.1 um) to move the trimmed Iq, never lunit.
+.param lunit=8.5u                                      ; about 229 ohm, Rs = 28.6 ohm
+.param lref=8.62u                                      ; Rs'/Rs = 8.11
 
 * REPLICA CASCODE
 * The replica's emitters sit in the stage's CE rows (rc_stage, port rep). Under them, sixteen one-emitter
@@ -28,15 +28,15 @@ xqc15 sense vcb rep gnd npn13G2 Nx=1
 xqc16 sense vcb rep gnd npn13G2 Nx=1
 
 * SENSE RESISTORS
-xrs1 vcc sense gnd rppd w=5u l={lunit} b=0
-xrs2 vcc sense gnd rppd w=5u l={lunit} b=0
-xrs3 vcc sense gnd rppd w=5u l={lunit} b=0
-xrs4 vcc sense gnd rppd w=5u l={lunit} b=0
-xrs5 vcc sense gnd rppd w=5u l={lunit} b=0
-xrs6 vcc sense gnd rppd w=5u l={lunit} b=0
-xrs7 vcc sense gnd rppd w=5u l={lunit} b=0
-xrs8 vcc sense gnd rppd w=5u l={lunit} b=0
-xrref vcc iref gnd rppd w=5u l={lref} b=0  ; Rs'
+xrs1 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs2 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs3 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs4 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs5 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs6 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs7 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs8 vcc sense gnd rppd w=10u l={lunit} b=0
+xrref vcc iref gnd rppd w=10u l={lref} b=0  ; Rs'
 c_sense sense gnd 5f  ; estimated wire load
 c_ref iref gnd 3f  ; estimated wire load
 
@@ -46,13 +46,13 @@ xmb nb nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 
 * OTA
 * The inputs sit 0.2 V below vcc, so the OTA and its gain stage are hv devices on vcc. The pair's
-* body effect puts its sources near 0.5 V, which leaves the tail room at ss_cold.
+* body effect puts its sources near 0.7 V, which leaves the tail room at ss_cold.
 xmt1 tail nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail, two units
 xmt2 tail nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm1 dio iref tail gnd sg13_hv_nmos w=16u l=8u ng=4 as=4.4p ad=3.4p ps=26u pd=21u  ; 128 um2 for offset
-xm2 out sense tail gnd sg13_hv_nmos w=16u l=8u ng=4 as=4.4p ad=3.4p ps=26u pd=21u
-xm3 dio dio vcc vcc sg13_hv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u  ; wide, weak inversion
-xm4 out dio vcc vcc sg13_hv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+xm1 dio iref tail gnd sg13_hv_nmos w=64u l=4u ng=8 as=13p ad=11p ps=80u pd=70u  ; weak inversion, so its gm sets the offset
+xm2 out sense tail gnd sg13_hv_nmos w=64u l=4u ng=8 as=13p ad=11p ps=80u pd=70u
+xm3 dio dio vcc vcc sg13_hv_pmos w=40u l=8u ng=4 as=8.5p ad=6.8p ps=51u pd=41u  ; moderate inversion, half the pair's gm, and Vsg leaves the pair room
+xm4 out dio vcc vcc sg13_hv_pmos w=40u l=8u ng=4 as=8.5p ad=6.8p ps=51u pd=41u
 c_tail tail gnd 3f  ; estimated wire load
 c_dio dio gnd 5f  ; estimated wire load
 c_out out gnd 5f  ; estimated wire load
@@ -60,7 +60,7 @@ c_out out gnd 5f  ; estimated wire load
 * GAIN STAGE
 * The PMOS copies the mirror and its sink copies half the tail, so the stage trips where the OTA
 * balances and not at a logic threshold.
-xm5 cs out vcc vcc sg13_hv_pmos w=100u l=2u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u  ; same as the mirror
+xm5 cs out vcc vcc sg13_hv_pmos w=40u l=8u ng=4 as=8.5p ad=6.8p ps=51u pd=41u  ; same as the mirror
 xm6 cs nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one unit, half the tail
 c_cs cs gnd 3f  ; estimated wire load
 

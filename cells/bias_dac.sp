@@ -9,7 +9,7 @@ xrstart vcc feed gnd rppd w=0.5u l=700u b=0 ; about 360 kohm, 3 uA
 xmfeed feed reference vcc vcc sg13_hv_pmos w=20u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=41.4u pd=41.4u ; 4 fingers against the diode's 16
 xmref feed vref gnd gnd sg13_lv_nmos w=32u l=4u ng=4 as=6.1e-12 ad=6.1e-12 ps=40u pd=40u ; weak inversion at about 14 uA
 xmfollow reference feed vref gnd sg13_lv_nmos w=20u l=1u ng=2 as=6.8e-12 ad=6.8e-12 ps=41.4u pd=41.4u
-xrref vref gnd gnd rppd w=1u l=36u b=0 ; Vgs/R, the falling part of the unit current
+xrref vref gnd gnd rppd w=1u l=35u b=0 ; Vgs/R, the falling part of the unit current
 xccomp feed gnd cap_cmim w=26u l=26u ; about 1 pF, dominant pole of the follower loop
 
 * PTAT BRANCH
@@ -34,14 +34,14 @@ xqptat7 reference peakc gnd gnd npn13G2 Nx=1
 xmrefdiode reference reference vcc vcc sg13_hv_pmos w=80u l=1u ng=16 as=27e-12 ad=27e-12 ps=162u pd=162u ; wide, so the follower drain stays above 1 V
 xmrefout cascode reference vcc vcc sg13_hv_pmos w=75u l=1u ng=15 as=25e-12 ad=25e-12 ps=152u pd=152u ; 15 of 16 fingers, centres the trim codes
 xmcascodediode cascode cascode bias gnd sg13_lv_nmos w=16u l=0.5u ng=4 as=3.1e-12 ad=3.1e-12 ps=25.4u pd=25.4u ; gate bias of the DAC cascode
-xmbiasdiode bias bias gnd gnd sg13_lv_nmos w=14u l=2u ng=7 as=2.7e-12 ad=2.7e-12 ps=22.2u pd=22.2u ; seven DAC units
+xmbiasdiode bias bias gnd gnd sg13_lv_nmos w=12u l=2u ng=6 as=2.3e-12 ad=2.3e-12 ps=19u pd=19u ; six DAC units
 
 * DAC SOURCES
-* A 2u/2u unit carries about 6.2 uA. The fixed part is 20 units, so code 16 is 36 units and an LSB is
-* 2.8% of it, which covers the corners and the mismatch of the mirror within the 5 bits.
+* A 2u/2u unit carries about 7 uA. The fixed part is 15 units, so code 16 is 31 units and an LSB is
+* 3.2% of it, which covers the corners and the mismatch of the mirror within the 5 bits.
 * The cascode holds the DAC drains near Vgs of the bias diode, so the sources copy it at equal Vds.
 xmcascode fold cascode sum gnd sg13_lv_nmos w=80u l=0.5u ng=20 as=15e-12 ad=15e-12 ps=100u pd=100u ; five times the cascode diode, code 16
-xmfixed sum bias gnd gnd sg13_lv_nmos w=40u l=2u ng=20 as=7.5e-12 ad=7.5e-12 ps=62u pd=62u ; 20 units
+xmfixed sum bias gnd gnd sg13_lv_nmos w=30u l=2u ng=15 as=5.6e-12 ad=5.6e-12 ps=47u pd=47u ; 15 units
 xmbit0 sum gate0 gnd gnd sg13_lv_nmos w=2u l=2u ng=1 as=0.38e-12 ad=0.38e-12 ps=3.38u pd=3.38u ; 1 unit
 xmbit1 sum gate1 gnd gnd sg13_lv_nmos w=4u l=2u ng=2 as=0.76e-12 ad=0.76e-12 ps=5.76u pd=5.76u ; 2 units
 xmbit2 sum gate2 gnd gnd sg13_lv_nmos w=8u l=2u ng=4 as=1.52e-12 ad=1.52e-12 ps=10.5u pd=10.5u ; 4 units
@@ -77,12 +77,12 @@ xmpassp4 bias dbar4 gate4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68
 xmoff4 gate4 dbar4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.68u pd=1.68u
 
 * FOLD TO VCC
-* Both devices sit near the same Vsd (Vsg against vcc - vbce), so the 1:16 ratio holds without a cascode.
+* Both devices sit near the same Vsd (Vsg against vcc - vbce), so the 1:8 ratio holds without a cascode.
 xmfolddiode fold fold vcc vcc sg13_hv_pmos w=100u l=1u ng=2 as=34e-12 ad=34e-12 ps=201u pd=201u ; two units
-xmfoldout vbce fold vcc vcc sg13_hv_pmos w=1600u l=1u ng=32 as=544e-12 ad=544e-12 ps=3204u pd=3204u ; 32 units, 3.5 mA at code 16
+xmfoldout vbce fold vcc vcc sg13_hv_pmos w=800u l=1u ng=16 as=272e-12 ad=272e-12 ps=1602u pd=1602u ; sixteen units, 1.75 mA at code 16
 
 * MIRROR DIODE
-* Eight emitters with the stage's own ballast and density: vbce = Vbe + Ib*RB exactly as in every
+* Four emitters with the stage's own ballast and density: vbce = Vbe + Ib*RB exactly as in every
 * stage emitter.
 xrb0 base0 vbce gnd rppd w=0.5u l=50u b=0
 xqdiode0 vbce base0 gnd gnd npn13G2 Nx=1
@@ -92,14 +92,6 @@ xrb2 base2 vbce gnd rppd w=0.5u l=50u b=0
 xqdiode2 vbce base2 gnd gnd npn13G2 Nx=1
 xrb3 base3 vbce gnd rppd w=0.5u l=50u b=0
 xqdiode3 vbce base3 gnd gnd npn13G2 Nx=1
-xrb4 base4 vbce gnd rppd w=0.5u l=50u b=0
-xqdiode4 vbce base4 gnd gnd npn13G2 Nx=1
-xrb5 base5 vbce gnd rppd w=0.5u l=50u b=0
-xqdiode5 vbce base5 gnd gnd npn13G2 Nx=1
-xrb6 base6 vbce gnd rppd w=0.5u l=50u b=0
-xqdiode6 vbce base6 gnd gnd npn13G2 Nx=1
-xrb7 base7 vbce gnd rppd w=0.5u l=50u b=0
-xqdiode7 vbce base7 gnd gnd npn13G2 Nx=1
 
 * DECOUPLING
 lvbce vbce vbcedecouple 15p ; estimated feed inductance

@@ -1,13 +1,13 @@
 .subckt isense vcc vdd gnd rep vcb iref cmp
 
-* Rs is eight rppd units in parallel and Rs' one unit of the same width, so every unit carries
+* Rs is twelve rppd units in parallel and Rs' one unit of the same width, so every unit carries
 * 0.875 mA at 200 mV and their heating and voltage coefficients cancel. The unit body is 26 ohm/um
 * at w = 10u, plus about 7 ohm of heads. Tune lref (1.2% per 0.1 um) to move the trimmed Iq, never lunit.
-.param lunit=8.5u                                      ; about 229 ohm, Rs = 28.6 ohm
-.param lref=8.62u                                      ; Rs'/Rs = 8.11
+.param lunit=8.5u                                      ; about 229 ohm, Rs = 19.1 ohm
+.param lref=8.62u                                      ; Rs'/Rs = 12.17
 
 * REPLICA CASCODE
-* The replica's emitters sit in the stage's CE rows (rc_stage, port rep). Under them, sixteen one-emitter
+* The replica's 24 emitters sit in the stage's CE rows (rc_stage, port rep). Over them, 24 one-emitter
 * CB devices on the stage's vcb hold rep at x2's level, as the stage's CB devices hold x1, so the
 * replica works at the stage's Vce and heat whatever the supplies. The sense resistors then sit on vcc.
 xqc01 sense vcb rep gnd npn13G2 Nx=1
@@ -26,16 +26,28 @@ xqc13 sense vcb rep gnd npn13G2 Nx=1
 xqc14 sense vcb rep gnd npn13G2 Nx=1
 xqc15 sense vcb rep gnd npn13G2 Nx=1
 xqc16 sense vcb rep gnd npn13G2 Nx=1
+xqc17 sense vcb rep gnd npn13G2 Nx=1
+xqc18 sense vcb rep gnd npn13G2 Nx=1
+xqc19 sense vcb rep gnd npn13G2 Nx=1
+xqc20 sense vcb rep gnd npn13G2 Nx=1
+xqc21 sense vcb rep gnd npn13G2 Nx=1
+xqc22 sense vcb rep gnd npn13G2 Nx=1
+xqc23 sense vcb rep gnd npn13G2 Nx=1
+xqc24 sense vcb rep gnd npn13G2 Nx=1
 
 * SENSE RESISTORS
-xrs1 vcc sense gnd rppd w=10u l={lunit} b=0
-xrs2 vcc sense gnd rppd w=10u l={lunit} b=0
-xrs3 vcc sense gnd rppd w=10u l={lunit} b=0
-xrs4 vcc sense gnd rppd w=10u l={lunit} b=0
-xrs5 vcc sense gnd rppd w=10u l={lunit} b=0
-xrs6 vcc sense gnd rppd w=10u l={lunit} b=0
-xrs7 vcc sense gnd rppd w=10u l={lunit} b=0
-xrs8 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs01 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs02 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs03 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs04 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs05 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs06 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs07 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs08 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs09 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs10 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs11 vcc sense gnd rppd w=10u l={lunit} b=0
+xrs12 vcc sense gnd rppd w=10u l={lunit} b=0
 xrref vcc iref gnd rppd w=10u l={lref} b=0  ; Rs'
 c_sense sense gnd 5f  ; estimated wire load
 c_ref iref gnd 3f  ; estimated wire load

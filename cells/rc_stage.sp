@@ -54,23 +54,31 @@ xrba16 b1a16 vbce gnd rppd w=0.5u l=50u b=0
 xcina16 inp b1a16 cap_cmim w=7u l=7u
 
 * REPLICA, HALF A
-* Eight of the replica's sixteen emitters, spread through this half's CE row with the same ballast
-xqra1 rep bra1 gnd gnd npn13G2 Nx=1
-xrra1 bra1 vbce gnd rppd w=0.5u l=50u b=0
-xqra2 rep bra2 gnd gnd npn13G2 Nx=1
-xrra2 bra2 vbce gnd rppd w=0.5u l=50u b=0
-xqra3 rep bra3 gnd gnd npn13G2 Nx=1
-xrra3 bra3 vbce gnd rppd w=0.5u l=50u b=0
-xqra4 rep bra4 gnd gnd npn13G2 Nx=1
-xrra4 bra4 vbce gnd rppd w=0.5u l=50u b=0
-xqra5 rep bra5 gnd gnd npn13G2 Nx=1
-xrra5 bra5 vbce gnd rppd w=0.5u l=50u b=0
-xqra6 rep bra6 gnd gnd npn13G2 Nx=1
-xrra6 bra6 vbce gnd rppd w=0.5u l=50u b=0
-xqra7 rep bra7 gnd gnd npn13G2 Nx=1
-xrra7 bra7 vbce gnd rppd w=0.5u l=50u b=0
-xqra8 rep bra8 gnd gnd npn13G2 Nx=1
-xrra8 bra8 vbce gnd rppd w=0.5u l=50u b=0
+* Twelve of the replica's 24 emitters, spread through this half's CE row with the same ballast
+xqra01 rep bra01 gnd gnd npn13G2 Nx=1
+xrra01 bra01 vbce gnd rppd w=0.5u l=50u b=0
+xqra02 rep bra02 gnd gnd npn13G2 Nx=1
+xrra02 bra02 vbce gnd rppd w=0.5u l=50u b=0
+xqra03 rep bra03 gnd gnd npn13G2 Nx=1
+xrra03 bra03 vbce gnd rppd w=0.5u l=50u b=0
+xqra04 rep bra04 gnd gnd npn13G2 Nx=1
+xrra04 bra04 vbce gnd rppd w=0.5u l=50u b=0
+xqra05 rep bra05 gnd gnd npn13G2 Nx=1
+xrra05 bra05 vbce gnd rppd w=0.5u l=50u b=0
+xqra06 rep bra06 gnd gnd npn13G2 Nx=1
+xrra06 bra06 vbce gnd rppd w=0.5u l=50u b=0
+xqra07 rep bra07 gnd gnd npn13G2 Nx=1
+xrra07 bra07 vbce gnd rppd w=0.5u l=50u b=0
+xqra08 rep bra08 gnd gnd npn13G2 Nx=1
+xrra08 bra08 vbce gnd rppd w=0.5u l=50u b=0
+xqra09 rep bra09 gnd gnd npn13G2 Nx=1
+xrra09 bra09 vbce gnd rppd w=0.5u l=50u b=0
+xqra10 rep bra10 gnd gnd npn13G2 Nx=1
+xrra10 bra10 vbce gnd rppd w=0.5u l=50u b=0
+xqra11 rep bra11 gnd gnd npn13G2 Nx=1
+xrra11 bra11 vbce gnd rppd w=0.5u l=50u b=0
+xqra12 rep bra12 gnd gnd npn13G2 Nx=1
+xrra12 bra12 vbce gnd rppd w=0.5u l=50u b=0
 
 * COMMON EMITTER, HALF B
 * Nx 1 each at 0.44 mA, so every emitter draws its own mismatch. The 26 kohm ballast drops 15 mV
@@ -126,23 +134,31 @@ xrbb16 b1b16 vbce gnd rppd w=0.5u l=50u b=0
 xcinb16 inn b1b16 cap_cmim w=7u l=7u
 
 * REPLICA, HALF B
-* Eight of the replica's sixteen emitters, spread through this half's CE row with the same ballast
-xqrb1 rep brb1 gnd gnd npn13G2 Nx=1
-xrrb1 brb1 vbce gnd rppd w=0.5u l=50u b=0
-xqrb2 rep brb2 gnd gnd npn13G2 Nx=1
-xrrb2 brb2 vbce gnd rppd w=0.5u l=50u b=0
-xqrb3 rep brb3 gnd gnd npn13G2 Nx=1
-xrrb3 brb3 vbce gnd rppd w=0.5u l=50u b=0
-xqrb4 rep brb4 gnd gnd npn13G2 Nx=1
-xrrb4 brb4 vbce gnd rppd w=0.5u l=50u b=0
-xqrb5 rep brb5 gnd gnd npn13G2 Nx=1
-xrrb5 brb5 vbce gnd rppd w=0.5u l=50u b=0
-xqrb6 rep brb6 gnd gnd npn13G2 Nx=1
-xrrb6 brb6 vbce gnd rppd w=0.5u l=50u b=0
-xqrb7 rep brb7 gnd gnd npn13G2 Nx=1
-xrrb7 brb7 vbce gnd rppd w=0.5u l=50u b=0
-xqrb8 rep brb8 gnd gnd npn13G2 Nx=1
-xrrb8 brb8 vbce gnd rppd w=0.5u l=50u b=0
+* Twelve of the replica's 24 emitters, spread through this half's CE row with the same ballast
+xqrb01 rep brb01 gnd gnd npn13G2 Nx=1
+xrrb01 brb01 vbce gnd rppd w=0.5u l=50u b=0
+xqrb02 rep brb02 gnd gnd npn13G2 Nx=1
+xrrb02 brb02 vbce gnd rppd w=0.5u l=50u b=0
+xqrb03 rep brb03 gnd gnd npn13G2 Nx=1
+xrrb03 brb03 vbce gnd rppd w=0.5u l=50u b=0
+xqrb04 rep brb04 gnd gnd npn13G2 Nx=1
+xrrb04 brb04 vbce gnd rppd w=0.5u l=50u b=0
+xqrb05 rep brb05 gnd gnd npn13G2 Nx=1
+xrrb05 brb05 vbce gnd rppd w=0.5u l=50u b=0
+xqrb06 rep brb06 gnd gnd npn13G2 Nx=1
+xrrb06 brb06 vbce gnd rppd w=0.5u l=50u b=0
+xqrb07 rep brb07 gnd gnd npn13G2 Nx=1
+xrrb07 brb07 vbce gnd rppd w=0.5u l=50u b=0
+xqrb08 rep brb08 gnd gnd npn13G2 Nx=1
+xrrb08 brb08 vbce gnd rppd w=0.5u l=50u b=0
+xqrb09 rep brb09 gnd gnd npn13G2 Nx=1
+xrrb09 brb09 vbce gnd rppd w=0.5u l=50u b=0
+xqrb10 rep brb10 gnd gnd npn13G2 Nx=1
+xrrb10 brb10 vbce gnd rppd w=0.5u l=50u b=0
+xqrb11 rep brb11 gnd gnd npn13G2 Nx=1
+xrrb11 brb11 vbce gnd rppd w=0.5u l=50u b=0
+xqrb12 rep brb12 gnd gnd npn13G2 Nx=1
+xrrb12 brb12 vbce gnd rppd w=0.5u l=50u b=0
 
 * COMMON BASE
 * 16 one-emitter devices a side, as the kit's cell is drawn: the CE row's emitter count, so the

@@ -45,7 +45,7 @@ def ballasted_instances(cell):
     return found
 
 
-@pytest.mark.parametrize("cell, count", [("rc_stage", 48), ("bias_dac", 8)])
+@pytest.mark.parametrize("cell, count", [("rc_stage", 56), ("bias_dac", 4)])
 def test_every_emitter_of_the_mirror_has_its_own_ballast(cell, count):
     assert len(ballasted_instances(cell)) == count
 

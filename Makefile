@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all sp drive plots check test signoff records clean
+.PHONY: all sp drive plots check test signoff clean
 
 all: sp drive
 
@@ -36,19 +36,32 @@ clean:
 # RECORDS
 # Runs too long for CI. Each writes its record under records/, failures too.
 RECORD := benches/record.sh
+SEEDS := benches/seeds.sh
 RECORDS_CONFIG := benches/records.toml
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+CROSSINGS := ss_cold,ss_hot,ff_hot_low,ss_cold_high,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := dac_sweep bias_point cmp_trip sp cm trim
 RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.txt records/hold.txt \
-	records/trim_nominal.txt records/trim_seeds.txt records/trim_rails.txt records/cmp_offset.txt \
-	records/drive_corners.txt records/ballast.txt
+	records/trim_nominal.txt records/trim_rails.txt records/cmp_offset.txt \
+	records/drive_corners.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
+	records/trim_warm_stage.txt records/drive_crossing.txt \
+	$(CROSSING_BENCHES:%=records/crossings_%.txt)
+
+FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
+FIGURES_cmp_trip := trip_err_lsb|trip_err_mv|cmp_low|cmp_high
+FIGURES_bias_point :=
+FIGURES_sp := code|trim_rail|gain_db|s11_db|k_min|delta_max
+FIGURES_cm := k_min|delta_max|dm_k_min
+FIGURES_trim := code|trim_rail|iq_pre_ma|iq_ma|stage_replica_ratio|pq_mw
+FIGURES_drive := gain_ac_db|op1db_dbm|pae_peak_pct|pae_total_pct|ampm_deg|vce_peak_v|pout_p[0-7]_dbm|idc_p[0-7]_ma|upper_vce_least_p[0-7]_v
 
 records: $(RECORD_FILES)
 
 records/dac_sweep.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) dac_sweep $(ALL_CORNERS) "monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw"
+	$(RECORD) $@ $(RECORDS_CONFIG) dac_sweep $(ALL_CORNERS) "$(FIGURES_dac_sweep)"
 
 records/cmp_trip.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) "trip_err_lsb|trip_err_mv|cmp_low|cmp_high"
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) "$(FIGURES_cmp_trip)"
 
 records/bias_point.txt:
 	$(RECORD) $@ $(RECORDS_CONFIG) bias_point $(ALL_CORNERS) ""
@@ -57,22 +70,44 @@ records/hold.txt:
 	$(RECORD) $@ $(RECORDS_CONFIG) hold tt,ss_cold,ff_hot ""
 
 records/trim_nominal.txt:
-	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "code|iq_ma|stage_replica_ratio" --samples 0
+	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "$(FIGURES_trim)" --samples 0
 
-records/trim_seeds.txt:
-	$(RECORD) $@ $(CONFIG) trim tt,ss_cold "code|iq_ma|stage_replica_ratio" --samples 20
-
-# Iref far above and below the range: each search must end at a rail with an error and no figure
+# Iref far above and below the range: each search ends at a rail, prints trim_rail = 1 and its current
 records/trim_rails.txt:
-	$(RECORD) $@ $(CONFIG) trim ss_cold,ff_hot "code|iq_ma" --samples 0 --at iref_ma=0.3,2.0
+	$(RECORD) $@ $(CONFIG) trim ss_cold,ff_hot "code|trim_rail|iq_ma" --samples 0 --at iref_ma=0.3,2.0
 
 records/cmp_offset.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip tt "trip_err_mv|trip_err_lsb" --samples 20
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip tt,ff_hot "trip_err_mv|trip_err_lsb" --samples 20
 
 records/drive_corners.txt:
-	$(RECORD) $@ $(CONFIG) drive ss_hot,ss_cold,ff_hot "gain_ac_db|op1db_dbm|pae_peak_pct|pae_total_pct|ampm_deg|vce_peak_v|pout_p[0-7]_dbm|idc_p[0-7]_ma|upper_vce_least_p[0-7]_v"
+	$(RECORD) $@ $(CONFIG) drive ss_hot,ss_cold,ff_hot "$(FIGURES_drive)"
 
 records/ballast.txt:
 	benches/ballast.sh $@
 
-.PHONY: $(RECORD_FILES)
+# Mismatch: code histogram, mean and sigma of the trimmed current and of the stage-to-replica ratio
+records/trim_seeds.txt:
+	$(SEEDS) $@ ss_hot,ss_cold,ff_cold,ff_hot 200
+
+records/trim_seeds_crossings.txt:
+	$(SEEDS) records/trim_seeds_fast_low_vdd.txt ff_hot 200 --at vdd=1.08
+	$(SEEDS) records/trim_seeds_slow_high_vdd.txt ss_cold 200 --at vdd=1.32
+	cat records/trim_seeds_fast_low_vdd.txt records/trim_seeds_slow_high_vdd.txt > $@
+	rm records/trim_seeds_fast_low_vdd.txt records/trim_seeds_slow_high_vdd.txt
+
+# The stage's 32 CE emitters 0.5 K warmer than the replica, as the CB devices above them would make them
+records/trim_warm_stage.txt:
+	benches/warm_stage.sh $@
+
+# CROSSINGS
+# A pattern rule can't be phony, so FORCE reruns it each time
+records/crossings_%.txt: FORCE
+	$(RECORD) $@ $(RECORDS_CONFIG) $* $(CROSSINGS) "$(FIGURES_$*)" --samples 0
+
+records/drive_crossing.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) drive ff_hot_low "$(FIGURES_drive)"
+
+crossings: $(CROSSING_BENCHES:%=records/crossings_%.txt) records/drive_crossing.txt
+
+.PHONY: records crossings FORCE $(filter-out records/crossings_%.txt,$(RECORD_FILES))
+FORCE:

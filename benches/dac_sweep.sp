@@ -20,10 +20,10 @@ rcode4 drive4 d4 1k
 xdac vdd vccdac 0 d0 d1 d2 d3 d4 vbce bias_dac
 
 * VBCE LOAD
-* The stage's 32 and the replica's 16 ballasted emitters, with collectors at the cascode node
-* (0.75 V) and at the replica's collector level (vdd - 0.2 V).
+* The stage's 32 and the replica's 24 ballasted emitters, all with collectors at the cascode node
+* (0.75 V), as their CB devices hold them.
 vstage x2 0 0.75
-vreplica xr 0 {vdd-0.2}
+vreplica xr 0 0.75
 xrbs0 bs0 vbce 0 rppd w=0.5u l=50u b=0
 xqs0 x2 bs0 0 0 npn13G2 Nx=1
 xrbs1 bs1 vbce 0 rppd w=0.5u l=50u b=0
@@ -120,6 +120,22 @@ xrbr14 br14 vbce 0 rppd w=0.5u l=50u b=0
 xqr14 xr br14 0 0 npn13G2 Nx=1
 xrbr15 br15 vbce 0 rppd w=0.5u l=50u b=0
 xqr15 xr br15 0 0 npn13G2 Nx=1
+xrbr16 br16 vbce 0 rppd w=0.5u l=50u b=0
+xqr16 xr br16 0 0 npn13G2 Nx=1
+xrbr17 br17 vbce 0 rppd w=0.5u l=50u b=0
+xqr17 xr br17 0 0 npn13G2 Nx=1
+xrbr18 br18 vbce 0 rppd w=0.5u l=50u b=0
+xqr18 xr br18 0 0 npn13G2 Nx=1
+xrbr19 br19 vbce 0 rppd w=0.5u l=50u b=0
+xqr19 xr br19 0 0 npn13G2 Nx=1
+xrbr20 br20 vbce 0 rppd w=0.5u l=50u b=0
+xqr20 xr br20 0 0 npn13G2 Nx=1
+xrbr21 br21 vbce 0 rppd w=0.5u l=50u b=0
+xqr21 xr br21 0 0 npn13G2 Nx=1
+xrbr22 br22 vbce 0 rppd w=0.5u l=50u b=0
+xqr22 xr br22 0 0 npn13G2 Nx=1
+xrbr23 br23 vbce 0 rppd w=0.5u l=50u b=0
+xqr23 xr br23 0 0 npn13G2 Nx=1
 
 .option method=gear reltol=1e-4
 

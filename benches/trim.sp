@@ -29,7 +29,7 @@ echo "iq_pre_ma = $&iq_pre_ma"
 * The replica's cascode collectors are saved for the stage-to-replica ratio, which is near 4/3 (32
 * stage emitters against the replica's 24 at equal density).
 save all
-foreach n 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+foreach n 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   save @q.xdut.xcore.xsense.xqc{$n}.qnpn13g2[ic]
 end
 tran 0.1n 100n
@@ -38,7 +38,7 @@ meas tran iq_early avg vccpa#branch from=60n to=80n
 meas tran ivcc avg vcc#branch from=80n to=100n
 meas tran ivdd avg vdd#branch from=80n to=100n
 let replica = 0*time
-foreach n 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24
+foreach n 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let replica = replica + @q.xdut.xcore.xsense.xqc{$n}.qnpn13g2[ic]
 end
 meas tran irep avg replica from=80n to=100n

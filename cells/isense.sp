@@ -7,9 +7,10 @@
 .param lref=8.62u                                      ; Rs'/Rs = 12.17
 
 * REPLICA CASCODE
-* The replica's 24 emitters sit in the stage's CE rows (rc_stage, port rep). Over them, 24 one-emitter
-* CB devices on the stage's vcb hold rep at x2's level, as the stage's CB devices hold x1, so the
-* replica works at the stage's Vce and heat whatever the supplies. The sense resistors then sit on vcc.
+* The replica's 24 emitters sit in the stage's CE rows (rc_stage, port rep). Over them, 15 one-emitter
+* CB devices on the stage's vcb, at the density of the stage's own, hold rep at x2's level as the stage's
+* CB devices hold x1, so the replica works at the stage's Vce and heat whatever the supplies. The sense
+* resistors then sit on vcc.
 xqc01 sense vcb rep gnd npn13G2 Nx=1
 xqc02 sense vcb rep gnd npn13G2 Nx=1
 xqc03 sense vcb rep gnd npn13G2 Nx=1
@@ -25,15 +26,6 @@ xqc12 sense vcb rep gnd npn13G2 Nx=1
 xqc13 sense vcb rep gnd npn13G2 Nx=1
 xqc14 sense vcb rep gnd npn13G2 Nx=1
 xqc15 sense vcb rep gnd npn13G2 Nx=1
-xqc16 sense vcb rep gnd npn13G2 Nx=1
-xqc17 sense vcb rep gnd npn13G2 Nx=1
-xqc18 sense vcb rep gnd npn13G2 Nx=1
-xqc19 sense vcb rep gnd npn13G2 Nx=1
-xqc20 sense vcb rep gnd npn13G2 Nx=1
-xqc21 sense vcb rep gnd npn13G2 Nx=1
-xqc22 sense vcb rep gnd npn13G2 Nx=1
-xqc23 sense vcb rep gnd npn13G2 Nx=1
-xqc24 sense vcb rep gnd npn13G2 Nx=1
 
 * SENSE RESISTORS
 xrs01 vcc sense gnd rppd w=10u l={lunit} b=0

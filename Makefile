@@ -38,6 +38,8 @@ clean:
 RECORD := benches/record.sh
 SEEDS := benches/seeds.sh
 RECORDS_CONFIG := benches/records.toml
+# Cores for the record runs, such as JOBS="-j 4"; every core by default
+JOBS ?=
 ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSINGS := ss_cold,ss_hot,ff_hot_low,ss_cold_high,ss_passives_bcs,ff_passives_wcs
 CROSSING_BENCHES := dac_sweep bias_point cmp_trip sp cm trim
@@ -58,40 +60,40 @@ FIGURES_drive := gain_ac_db|op1db_dbm|pae_peak_pct|pae_total_pct|ampm_deg|vce_pe
 records: $(RECORD_FILES)
 
 records/dac_sweep.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) dac_sweep $(ALL_CORNERS) "$(FIGURES_dac_sweep)"
+	$(RECORD) $@ $(RECORDS_CONFIG) dac_sweep $(ALL_CORNERS) "$(FIGURES_dac_sweep)" $(JOBS)
 
 records/cmp_trip.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) "$(FIGURES_cmp_trip)"
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) "$(FIGURES_cmp_trip)" $(JOBS)
 
 records/bias_point.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) bias_point $(ALL_CORNERS) ""
+	$(RECORD) $@ $(RECORDS_CONFIG) bias_point $(ALL_CORNERS) "" $(JOBS)
 
 records/hold.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) hold tt,ss_cold,ff_hot ""
+	$(RECORD) $@ $(RECORDS_CONFIG) hold tt,ss_cold,ff_hot "" $(JOBS)
 
 records/trim_nominal.txt:
-	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "$(FIGURES_trim)" --samples 0
+	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "$(FIGURES_trim)" --samples 0 $(JOBS)
 
 # Iref far above and below the range: each search ends at a rail, prints trim_rail = 1 and its current
 records/trim_rails.txt:
-	$(RECORD) $@ $(CONFIG) trim ss_cold,ff_hot "code|trim_rail|iq_ma" --samples 0 --at iref_ma=0.3,2.0
+	$(RECORD) $@ $(CONFIG) trim ss_cold,ff_hot "code|trim_rail|iq_ma" --samples 0 --at iref_ma=0.3,2.0 $(JOBS)
 
 records/cmp_offset.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip tt,ff_hot "trip_err_mv|trip_err_lsb" --samples 20
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip tt,ff_hot "trip_err_mv|trip_err_lsb" --samples 20 $(JOBS)
 
 records/drive_corners.txt:
-	$(RECORD) $@ $(CONFIG) drive ss_hot,ss_cold,ff_hot "$(FIGURES_drive)"
+	$(RECORD) $@ $(CONFIG) drive ss_hot,ss_cold,ff_hot "$(FIGURES_drive)" $(JOBS)
 
 records/ballast.txt:
 	benches/ballast.sh $@
 
 # Mismatch: code histogram, mean and sigma of the trimmed current and of the stage-to-replica ratio
 records/trim_seeds.txt:
-	$(SEEDS) $@ ss_hot,ss_cold,ff_cold,ff_hot 200
+	$(SEEDS) $@ ss_hot,ss_cold,ff_cold,ff_hot 200 $(JOBS)
 
 records/trim_seeds_crossings.txt:
-	$(SEEDS) records/trim_seeds_fast_low_vdd.txt ff_hot 200 --at vdd=1.08
-	$(SEEDS) records/trim_seeds_slow_high_vdd.txt ss_cold 200 --at vdd=1.32
+	$(SEEDS) records/trim_seeds_fast_low_vdd.txt ff_hot 200 --at vdd=1.08 $(JOBS)
+	$(SEEDS) records/trim_seeds_slow_high_vdd.txt ss_cold 200 --at vdd=1.32 $(JOBS)
 	cat records/trim_seeds_fast_low_vdd.txt records/trim_seeds_slow_high_vdd.txt > $@
 	rm records/trim_seeds_fast_low_vdd.txt records/trim_seeds_slow_high_vdd.txt
 
@@ -102,10 +104,10 @@ records/trim_warm_stage.txt:
 # CROSSINGS
 # A pattern rule can't be phony, so FORCE reruns it each time
 records/crossings_%.txt: FORCE
-	$(RECORD) $@ $(RECORDS_CONFIG) $* $(CROSSINGS) "$(FIGURES_$*)" --samples 0
+	$(RECORD) $@ $(RECORDS_CONFIG) $* $(CROSSINGS) "$(FIGURES_$*)" --samples 0 $(JOBS)
 
 records/drive_crossing.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) drive ff_hot_low "$(FIGURES_drive)"
+	$(RECORD) $@ $(RECORDS_CONFIG) drive ff_hot_low "$(FIGURES_drive)" $(JOBS)
 
 crossings: $(CROSSING_BENCHES:%=records/crossings_%.txt) records/drive_crossing.txt
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all sp drive plots check test signoff records clean
+.PHONY: all sp drive plots layout check test signoff records clean
 
 all: sp drive
 
@@ -18,13 +18,21 @@ drive:
 plots: all
 	$(PYTHON) -m alyribbonamp.plots $(CORNER)
 
+# LAYOUT
+# build/rc_stage.gds is never committed. The picture doc/rc_stage_layout.png is made here with it.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	mkdir -p build
+	$(KLAYOUT) -r layout/rc_stage.py -rd gds=build/rc_stage.gds -rd png=doc/rc_stage_layout.png
+
 # CHECKS
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \

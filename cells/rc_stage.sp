@@ -214,58 +214,13 @@ xcia inp mi cap_cmim w=11.5u l=11.5u ; 200 fF, tuned out by the input balun
 xcib inn mi cap_cmim w=11.5u l=11.5u
 xrlia inp mi gnd rppd w=0.5u l=7.6u b=0 ; 4 kohm, common-mode load at 1 GHz
 xrlib inn mi gnd rppd w=0.5u l=7.6u b=0
-xrim mi gnd gnd rppd w=20u l=0.4u b=0 ; 9 ohm, near the 200 fF pair's reactance at 60 GHz
+xrim mi gnd gnd rppd w=23u l=0.5u b=0 ; 9 ohm at the kit's least length, near the 200 fF pair's reactance at 60 GHz
 
 xcoa outp mo cap_cmim w=8.1u l=8.1u ; 100 fF, tuned out by the output balun
 xcob outn mo cap_cmim w=8.1u l=8.1u
 xrloa outp mo gnd rppd w=0.5u l=2.7u b=0 ; 1.5 kohm, 7% of the differential load
 xrlob outn mo gnd rppd w=0.5u l=2.7u b=0
-xrom mo mc gnd rppd w=10u l=0.26u b=0 ; 14 ohm, near the 100 fF pair's reactance at 60 GHz
+xrom mo mc gnd rppd w=14.5u l=0.5u b=0 ; 14 ohm at the kit's least length, near the 100 fF pair's reactance at 60 GHz
 xcmc mc gnd cap_cmim w=52u l=52u ; 4 pF, blocks the collector DC from the midpoint resistor
 
-* WIRE LOADS
-* Estimates, until the layout is extracted
-cw1a01 b1a01 gnd 1f
-cw1a02 b1a02 gnd 1f
-cw1a03 b1a03 gnd 1f
-cw1a04 b1a04 gnd 1f
-cw1a05 b1a05 gnd 1f
-cw1a06 b1a06 gnd 1f
-cw1a07 b1a07 gnd 1f
-cw1a08 b1a08 gnd 1f
-cw1a09 b1a09 gnd 1f
-cw1a10 b1a10 gnd 1f
-cw1a11 b1a11 gnd 1f
-cw1a12 b1a12 gnd 1f
-cw1a13 b1a13 gnd 1f
-cw1a14 b1a14 gnd 1f
-cw1a15 b1a15 gnd 1f
-cw1a16 b1a16 gnd 1f
-cw1b01 b1b01 gnd 1f
-cw1b02 b1b02 gnd 1f
-cw1b03 b1b03 gnd 1f
-cw1b04 b1b04 gnd 1f
-cw1b05 b1b05 gnd 1f
-cw1b06 b1b06 gnd 1f
-cw1b07 b1b07 gnd 1f
-cw1b08 b1b08 gnd 1f
-cw1b09 b1b09 gnd 1f
-cw1b10 b1b10 gnd 1f
-cw1b11 b1b11 gnd 1f
-cw1b12 b1b12 gnd 1f
-cw1b13 b1b13 gnd 1f
-cw1b14 b1b14 gnd 1f
-cw1b15 b1b15 gnd 1f
-cw1b16 b1b16 gnd 1f
-cwx1a x1a gnd 5f
-cwx1b x1b gnd 5f
-cwx2a x2a gnd 5f
-cwx2b x2b gnd 5f
-cwoutp outp gnd 5f
-cwoutn outn gnd 5f
-cwb2a b2a gnd 3f
-cwb2b b2b gnd 3f
-cwmi mi gnd 3f
-cwmo mo gnd 3f
-cwrep rep gnd 5f
 .ends rc_stage

@@ -43,15 +43,17 @@ Y_CE = 70.5
 Y_GND = (67.5, 72.0)
 Y_GND_TOP = (65.4, 70.4)
 Y_X1_STACK = 76.0
-Y_X1 = (74.5, 80.5)
+Y_X1 = (74.5, 80.4)
 Y_REP = (77.0, 79.4)
 Y_REP_VIA = 78.2
-Y_B2 = (80.0, 81.5)
+Y_B2 = (81.0, 82.5)
 Y_CB = 86.0
-Y_X2 = (74.0, 87.0)
-Y_OUT_STACK = 91.3
-Y_OUT = (90.3, 98.3)
-Y_DECAP = 94.0
+Y_X2 = (74.0, 83.6)
+Y_X2_VIA = 83.1
+Y_OUT_STACK = 92.3
+Y_OUT = (91.3, 99.3)
+Y_DECAP = 104.5
+Y_B2_STACK = 101.6
 DECAP = 16.0
 DECAP_PITCH = 16.6
 
@@ -247,8 +249,10 @@ def half(s, nets):
         box("Metal2", u - 0.4, Y_B2[0], u + 0.4, Y_CB - 1.03)
         vias(x(u), Y_CB - 1.13, 0, 2, 1, pads=False)
         vias(x(u), Y_CB, 1, 3, 3)
-        stack(x(u), Y_CB, 2, 6)
-        box("Metal1", u - 0.975, Y_CB + 1.02, u + 0.975, Y_OUT_STACK + 0.5)
+        stack(x(u), Y_CB, 2, 5)
+        box("TopMetal1", u - 0.95, Y_X2_VIA - 0.95, u + 0.95, Y_CB + 0.82)
+        vias(x(u), Y_X2_VIA, 5)
+        box("Metal1", u - 0.45, Y_CB + 1.02, u + 0.45, Y_OUT_STACK + 0.45)
         stack(x(u), Y_OUT_STACK, 0, 6)
     box("TopMetal2", 30.0, Y_X2[0], last, Y_X2[1])
     bus(nets["x2"], "TopMetal2", 30.0, last, *Y_X2)
@@ -272,9 +276,9 @@ def half(s, nets):
     for c in replica:
         u = column_u(c)
         if first + 1.0 < u < plates_end - 1.0:
-            box("Metal2", u - 0.4, Y_B2[0], u + 0.4, Y_OUT_STACK + 0.4)
-            stack(x(u), Y_OUT_STACK, 1, 5)
-            box("TopMetal1", u - 0.95, Y_OUT_STACK - 0.95, u + 0.95, Y_DECAP + 0.6)
+            box("Metal2", u - 0.4, Y_B2[0], u + 0.4, Y_B2_STACK + 0.4)
+            stack(x(u), Y_B2_STACK, 1, 5)
+            box("TopMetal1", u - 0.95, Y_B2_STACK - 0.82, u + 0.95, Y_DECAP + 0.6)
 
 
 half(-1, {"side": "a", "x1": "x1a", "x2": "x2a", "out": "outp", "gcb": "gcba"})

@@ -34,6 +34,26 @@ We pulled the strap's lower metals back by 1.5 um, narrowed its TopMetal1 to 5 u
 0.9 um (twice what the 0.44 mA of a device needs on Metal1), and moved the stacks and the x1 strap up
 by 0.5 um. Each x1 now carries 64 fF, 37 fF of it to gnd.
 
-The extracted stage gives 15.6 dB of S21 at tt in the configuration of the drawn stage, against
-19.3 dB for the same bench on the schematic without its wire loads, and S11 moves from -6.4 dB to
--14.4 dB. The coils and baluns are still tuned for the schematic.
+## Output strap over the CB base decoupling
+The output strap (TopMetal2) first ran over the TopMetal1 top plates of the CB decoupling caps, which
+are the CB bases, and the base risers rose under it. That put 18 fF from each output to its CB base
+and 14 fF to x2. With the extracted stage in the amplifier's common-mode bench (the models
+configuration given rc_stage's layout, run by hand), the common-mode Rollett K at tt fell from 2.2 on
+the schematic to 0.28 at 60 GHz. The decoupling row now sits about 5 um above the output strap, the
+base risers climb on Metal2 and reach TopMetal1 only above it, and the x2 stacks reach TopMetal2
+below the CB row, 7.7 um from the output strap. The coupling is now 2.4 fF to
+the base and 9.4 fF to x2, and the common-mode K is 1.63 at tt, 1.55 at ff_hot, 1.82 at ss_cold and
+2.40 at ss_hot.
+
+It is still 0.33 at ff_cold (1.95 on the schematic). Taking single groups of capacitors out of the
+extracted netlist at ff_cold shows that x1's capacitance to gnd weighs most (without it K is 1.09),
+followed by x1 to x2, the CB bases to gnd, gcba and gcbb to gnd, and the outputs to x2 and to the
+bases (0.47 to 0.52 each without it). None of these alone brings K back to the schematic's value, so
+the common-mode damping or the coils must be retuned against the extracted core. That has not been
+done here.
+
+## Gain of the extracted stage
+The configuration of the drawn stage gives 16.5 dB of S21 at tt, 12.2 dB at ss_hot, 14.4 dB at
+ss_cold, 20.7 dB at ff_cold and 18.2 dB at ff_hot, against 19.3 dB at tt for the same bench on the
+schematic without its wire loads. S11 at tt moves from -6.4 dB to -14.3 dB. The coils and baluns are
+still tuned for the schematic.

@@ -57,3 +57,9 @@ The configuration of the drawn stage gives 16.5 dB of S21 at tt, 12.2 dB at ss_h
 ss_cold, 20.7 dB at ff_cold and 18.2 dB at ff_hot, against 19.3 dB at tt for the same bench on the
 schematic without its wire loads. S11 at tt moves from -6.4 dB to -14.3 dB. The coils and baluns are
 still tuned for the schematic.
+
+The drive bench at tt, run by hand with the extracted stage, gave an OP1dB of 5.55 dBm against the
+specification's 6 dBm (8.50 dBm on the schematic), a peak PAE of 19.8%, 1.43 deg of AM-PM and a lower
+Vce peak of 1.07 V. The lower devices compress at a fixed base drive, so OP1dB falls with the gain
+that the untuned extraction loses. That run took 16.5 minutes on one core, against 8 to 11 minutes
+for the schematic.

@@ -38,12 +38,13 @@ let offsets[6] = 1.5
 let offsets[7] = 3
 
 * TIMING
-* Each point settles 12 ns (the base feed and the emitters' thermal constants are a few ns),
-* then 40 whole cycles are measured. The amplitude moves over 50 ps at each step.
+* Each point settles 8 ns (the base feed and the emitters' thermal constants are a few ns), then 30
+* whole cycles are measured. With 8 ns the stage current drifted by less than 0.01% over the measured
+* cycles at ss_hot, ff_hot and at fast, 85 C and vcc 1.9 V. The amplitude moves over 50 ps at each step.
 let freq = 28e9
 let period = 1/freq
-let tsettle = 12n
-let tpoint = tsettle + 40*period
+let tsettle = 8n
+let tpoint = tsettle + 30*period
 let tramp = 50p
 let tmax = period/64
 

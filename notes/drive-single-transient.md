@@ -7,7 +7,7 @@ with a heap corruption. alterparam with reset would work, but a reset rebuilds t
 the trim code that the search set with alter.
 
 The deck now runs one transient. A PWL envelope, set once with `alter @venvelope[pwl]`, steps the
-amplitude of a behavioural sine source through the eight points, 12 ns of settling and 40 measured
+amplitude of a behavioural sine source through the eight points, 8 ns of settling and 30 measured
 cycles each, with a 50 ps ramp between them. The post script cuts each point's cycles from the one
 record. A point also starts from the bias of the last one, which shortens the settling, and the post
 script prints the stage current's drift over the measured cycles so that short settling shows.

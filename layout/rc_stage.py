@@ -19,20 +19,23 @@ CUTS = [
     ("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05), ("Via3", 0.19, 0.29, 0.05, 0.05),
     ("Via4", 0.19, 0.29, 0.05, 0.05), ("TopVia1", 0.42, 0.42, 0.1, 0.42), ("TopVia2", 0.9, 1.06, 0.5, 0.5),
 ]
-THICKNESS = {"Metal3": 0.45, "Metal5": 0.45, "TopMetal1": 2.0, "TopMetal2": 3.0}
+THICKNESS = {"Metal5": 0.49, "TopMetal1": 2.0, "TopMetal2": 3.0}
+STACKED = {("TopMetal1", "TopMetal2"): 5.3}   # centre to centre in the kit's typical stack
 
 # Wires are sized by the average DC current densities of the kit's technology LEF for its standard
 # cells: Metal1 1 mA/um, Metal2-5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, Via1-4 0.4 mA a
-# cut, TopVia1 1.4 mA and TopVia2 10 mA a cut. A device's 0.44 mA takes 2 x 2 cuts or one top via, a
-# side's 7 mA (about 9 mA at compression) runs on top-metal straps of 5 um or more, and the replica's
-# 3.5 mA a half on 2.4 um of Metal2.
+# cut, TopVia1 1.4 mA and TopVia2 10 mA a cut. A device's 0.44 mA takes 0.5 um of Metal1 and 2 x 2
+# cuts or one top via, a side's 7 mA (about 9 mA at compression) 4.3 um of Metal5 where x1 passes
+# under the output strap, and the replica's 5.3 mA a half 2.7 um of Metal3.
 
 # FLOORPLAN
 # u is the distance from the vertical centre line; half a is drawn at x = -u, half b at x = +u.
 PITCH = 6.7                       # the kit's npn13G2 cell, pSD edge to edge
 COLUMN0 = 33.35                   # inner dummy, beside the 60 um centre channel
-COLUMNS = 26
+COLUMNS = 30
 U_END = COLUMN0 + (COLUMNS - 1) * PITCH + PITCH / 2
+U_MID = COLUMN0 + (COLUMNS - 1) * PITCH / 2
+FEED = 6.0                        # x2 feed to the coil, over x1
 Y_VBCE = (0.0, 2.5)
 Y_BALLAST = 4.0
 BALLAST_LENGTH = 50.0
@@ -40,22 +43,33 @@ Y_CAP_STACK = 55.6
 Y_INPUT_CAP = 57.0
 Y_PTAP = (65.6, 66.2)
 Y_CE = 70.5
-Y_GND = (67.5, 72.0)
+Y_GND = (67.5, 72.0)              # Metal4 and Metal5; Metal3 stops at the emitter pads, below rep
 Y_GND_TOP = (65.4, 70.4)
-Y_X1_STACK = 76.0
-Y_X1 = (74.5, 80.4)
-Y_REP = (77.0, 79.4)
-Y_REP_VIA = 78.2
-Y_B2 = (81.0, 82.5)
+Y_X1_STACK = 77.3
+Y_X1 = (76.4, 80.4)
+Y_REP = (71.5, 74.2)
+Y_REP_VIA = 72.85
+Y_B2 = (83.0, 84.5)
 Y_CB = 86.0
-Y_X2 = (74.0, 83.6)
+Y_X2 = (76.0, 83.6)
 Y_X2_VIA = 83.1
 Y_OUT_STACK = 92.3
 Y_OUT = (91.3, 99.3)
-Y_DECAP = 104.5
 Y_B2_STACK = 101.6
+Y_DECAP = 108.0
 DECAP = 16.0
 DECAP_PITCH = 16.6
+DECAP_GAP = 5.85                  # from the feed's centre line to the nearest MIM edge, clear of the risers
+GCB_PIN = 3.0
+Y_TOP = Y_DECAP + DECAP + 0.6
+
+# Where the feed passes under the output strap, x2 drops to TopMetal1 and x1 to Metal5. x2's
+# TopMetal2 stops 2 um from the strap (TM2.b). The two run side by side there, because stacked with
+# 0.85 um of oxide between them they extracted 3 fF more from x1 to x2.
+Y_X1_DOWN = 82.65
+Y_X2_DOWN = 87.3
+Y_X2_UP = 103.25
+Y_X1_UP = 107.9
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -63,16 +77,28 @@ layout.technology_name = "sg13g2"
 top = layout.create_cell("rc_stage")
 index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 buses = []
+pairs = []
 
 
-def rect(name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (round(value * 200) / 200 for value in (x1, y1, x2, y2))
-    top.shapes(index[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+def grid(*values):
+    return [round(value * 200) / 200 for value in values]
+
+
+def rect(name, x1, y1, x2, y2, purpose=0):
+    x1, y1, x2, y2 = grid(x1, y1, x2, y2)
+    layer = index[name] if purpose == 0 else layout.layer(LAYERS[name][0], purpose)
+    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def label(text, metal, x, y):
     number, _ = LAYERS[metal]
     top.shapes(layout.layer(number, 25)).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def pin(text, metal, x1, y1, x2, y2):
+    """A port as the kit's cells draw it: a pin-purpose shape over drawn metal and a label at its centre."""
+    rect(metal, x1, y1, x2, y2, purpose=2)
+    label(text, metal, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
 def vias(x, y, level, nx=1, ny=1, pads=True):
@@ -114,14 +140,32 @@ def capacitor(x, y, width, length=None):
     pcell("cmim", x, y, w=f"{width:g}u", l=f"{length:g}u")
 
 
+# INDUCTANCE ESTIMATES
 def inductance_ph(length, width, thickness):
     """Partial self-inductance of a straight strap, 0.2 l [ln(2l/(w+t)) + 0.5] nH with l in mm."""
     millimetres = length / 1000
     return 200 * millimetres * (math.log(2 * length / (width + thickness)) + 0.5)
 
 
-def bus(name, metal, u1, u2, y1, y2):
-    buses.append((name, metal, abs(u2 - u1), y2 - y1))
+def mutual_ph(length, distance):
+    """Two parallel straps of one length as filaments at their centre distance, 0.2 l [ln(2l/d) - 1 + d/l] nH."""
+    millimetres = length / 1000
+    return 200 * millimetres * (math.log(2 * length / distance) - 1 + distance / length)
+
+
+# Taps spread evenly along a bus fed from one end see a third of its self-inductance, and fed from
+# the middle (or from both ends) a twelfth. A feed without taps carries it all.
+SHARE = {"port end": 1 / 3, "middle": 1 / 12, "both ends": 1 / 12, "no taps": 1.0}
+
+
+def bus(name, metal, length, width, fed):
+    buses.append((name, metal, length, width, fed))
+
+
+def pair(name, length, lower, upper, fed, offset=0.0):
+    """x1 under x2 over one length: lower and upper are (metal, width)."""
+    distance = math.hypot(STACKED[lower[0], upper[0]], offset)
+    pairs.append((name, length, lower, upper, distance, fed))
 
 
 # KIT TRANSISTOR
@@ -136,11 +180,15 @@ def transistor(x, y):
 
 
 # ROW ORDER
-# Each half's row: a dummy, then 16 stage and 8 replica devices as (stage, replica, stage) x 8, then a dummy.
+# Each half's row: a dummy, four groups of stage and replica devices (SRSRSRS), then a dummy. Each
+# group is symmetric about its own centre, so the replica's centroid sits on the stage's.
+GROUP = "SRSRSRS"
+
+
 def role(column):
     if column in (0, COLUMNS - 1):
         return "dummy"
-    return "replica" if (column - 1) % 3 == 1 else "stage"
+    return "replica" if GROUP[(column - 1) % len(GROUP)] == "R" else "stage"
 
 
 def column_u(column):
@@ -148,25 +196,38 @@ def column_u(column):
 
 
 def input_cap_u(column):
-    """Caps of neighbouring stage devices sit side by side over the pair, 0.4 um apart."""
-    active = column - 1
-    if active in (0, 23):
-        return column_u(column)
-    if active % 3 == 2:
-        return column_u(column) + PITCH / 2 - 4.3
-    return column_u(column) - PITCH / 2 + 4.3
+    """Caps of neighbouring stage devices move 0.95 um away from each other, leaving 0.4 um between their Metal5."""
+    if role(column - 1) == "stage":
+        return column_u(column) + 0.95
+    if role(column + 1) == "stage":
+        return column_u(column) - 0.95
+    return column_u(column)
+
+
+STAGE = [c for c in range(COLUMNS) if role(c) == "stage"]
+REPLICA = [c for c in range(COLUMNS) if role(c) == "replica"]
+assert len(STAGE) == 16 and len(REPLICA) == 12
+assert abs(sum(map(column_u, STAGE)) / 16 - sum(map(column_u, REPLICA)) / 12) < 1e-9
+
+# The CB devices sit over the CE row's middle, five each side of the coil feed.
+CB_COLUMNS = sorted(c for k in range(5) for c in (COLUMNS // 2 - 2 - k, COLUMNS // 2 + 1 + k))
+CB_U = [column_u(c) for c in CB_COLUMNS]
+RISER_U = sorted({u + side * PITCH / 2 for u in CB_U for side in (-1, 1)})
+DECAP_U = [U_MID + side * (DECAP_GAP + k * DECAP_PITCH) - (DECAP if side < 0 else 0)
+           for side in (-1, 1) for k in range(4)]
+GCB_U = (U_MID - DECAP_GAP - 3 * DECAP_PITCH - DECAP - 0.6 - GCB_PIN,
+         U_MID + DECAP_GAP + 3 * DECAP_PITCH + DECAP + 0.6 + GCB_PIN)
 
 
 def half(s, nets):
     def x(u):
         return s * u
 
-    def box(name, u1, y1, u2, y2):
-        rect(name, x(u1), y1, x(u2), y2)
+    def box(name, u1, y1, u2, y2, purpose=0):
+        rect(name, x(u1), y1, x(u2), y2, purpose)
 
-    stage = [c for c in range(COLUMNS) if role(c) == "stage"]
-    replica = [c for c in range(COLUMNS) if role(c) == "replica"]
-    last = column_u(stage[-1]) + 1.0
+    def port(text, metal, u1, y1, u2, y2):
+        pin(text, metal, x(u1), y1, x(u2), y2)
 
     # BALLAST ARRAY
     # Every ballast runs upward from vbce to its base, dummies included, so all share one direction.
@@ -190,12 +251,12 @@ def half(s, nets):
         vias(x(u), Y_CE - 1.13, 0, 2, 1, pads=False)
 
     # INPUT CAPS
-    for c in stage:
+    for c in STAGE:
         centre = input_cap_u(c)
         capacitor(x(centre) - 3.5, Y_INPUT_CAP, 7.0)
         box("Metal5", centre - 4.1, Y_CAP_STACK - 0.6, centre + 4.1, Y_INPUT_CAP - 0.5)
         stack(x(column_u(c)), Y_CAP_STACK, 1, 4, nx=2, ny=1)
-    box("TopMetal1", 0.95, Y_INPUT_CAP + 0.35, input_cap_u(stage[-1]) + 3.15, Y_INPUT_CAP + 6.65)
+    box("TopMetal1", 0.95, Y_INPUT_CAP + 0.35, input_cap_u(STAGE[-1]) + 3.15, Y_INPUT_CAP + 6.65)
 
     # SUBSTRATE TIE
     box("Activ", COLUMN0 - 3.0, Y_PTAP[0], U_END - 0.3, Y_PTAP[1])
@@ -222,29 +283,33 @@ def half(s, nets):
             box("Metal1", u - 0.975, Y_CE - 1.25, u + 0.975, Y_CE + 1.26)
             box("Metal1", u - 0.3, Y_PTAP[1], u + 0.3, Y_CE - 1.2)
         elif role(c) == "stage":
-            box("Metal1", u - 0.45, Y_CE + 1.02, u + 0.45, Y_X1_STACK + 0.45)
+            # narrow where it passes under rep
+            box("Metal1", u - 0.25, Y_CE + 1.02, u + 0.25, Y_REP[1] + 0.3)
+            box("Metal1", u - 0.45, Y_REP[1] + 0.3, u + 0.45, Y_X1_STACK + 0.45)
             stack(x(u), Y_X1_STACK, 0, 5)
         else:
             box("Metal1", u - 0.45, Y_CE + 1.02, u + 0.45, Y_REP_VIA + 0.4)
             vias(x(u), Y_REP_VIA, 0, 2, 2)
+            vias(x(u), Y_REP_VIA, 1, 2, 2)
 
-    # emitter strap, Metal3 to TopMetal1
-    for metal in ("Metal3", "Metal4", "Metal5"):
+    # emitter strap, Metal3 to TopMetal1, with its pin along the whole strap
+    box("Metal3", 0.0, Y_GND[0], U_END - 0.3, Y_CE + 0.7)
+    for metal in ("Metal4", "Metal5"):
         box(metal, 0.0, Y_GND[0], U_END - 0.3, Y_GND[1])
     box("TopMetal1", 0.0, Y_GND_TOP[0], U_END - 0.3, Y_GND_TOP[1])
-    bus(f"emitter strap {nets['side']}", "TopMetal1", 0.0, U_END - 0.3, *Y_GND_TOP)
+    box("TopMetal1", 0.0, Y_GND_TOP[0], U_END - 0.3, Y_GND_TOP[1], purpose=2)
 
     # x1 and the replica collectors
-    box("TopMetal1", 30.0, Y_X1[0], last, Y_X1[1])
-    bus(nets["x1"], "TopMetal1", 30.0, last, *Y_X1)
-    label(nets["x1"], "TopMetal1", x(31.0), (Y_X1[0] + Y_X1[1]) / 2)
-    box("Metal2", 0.0, Y_REP[0], column_u(replica[-1]) + 1.5, Y_REP[1])
+    # rep runs on Metal3, so that the x1 risers cross it 1.5 um below rather than 0.5 um.
+    x1_ends = (column_u(STAGE[0]) - 1.0, column_u(STAGE[-1]) + 1.0)
+    box("TopMetal1", x1_ends[0], Y_X1[0], x1_ends[1], Y_X1[1])
+    bus(nets["x1"], "TopMetal1", x1_ends[1] - x1_ends[0], Y_X1[1] - Y_X1[0], "middle")
+    box("Metal3", 0.0, Y_REP[0], column_u(REPLICA[-1]) + 1.5, Y_REP[1])
 
     # COMMON-BASE ROW
-    # Each CB device sits over its CE device; the replica columns stay open for the base risers.
-    box("Metal2", 24.5, Y_B2[0], last, Y_B2[1])
-    for c in stage:
-        u = column_u(c)
+    x2_ends = (CB_U[0] - 1.0, CB_U[-1] + 1.0)
+    box("Metal2", 27.6, Y_B2[0], RISER_U[-1] + 0.4, Y_B2[1])
+    for u in CB_U:
         transistor(x(u), Y_CB)
         box("Metal2", u - 0.4, Y_B2[0], u + 0.4, Y_CB - 1.03)
         vias(x(u), Y_CB - 1.13, 0, 2, 1, pads=False)
@@ -254,42 +319,78 @@ def half(s, nets):
         vias(x(u), Y_X2_VIA, 5)
         box("Metal1", u - 0.45, Y_CB + 1.02, u + 0.45, Y_OUT_STACK + 0.45)
         stack(x(u), Y_OUT_STACK, 0, 6)
-    box("TopMetal2", 30.0, Y_X2[0], last, Y_X2[1])
-    bus(nets["x2"], "TopMetal2", 30.0, last, *Y_X2)
-    label(nets["x2"], "TopMetal2", x(31.0), Y_X2[1] - 3.0)
+    box("TopMetal2", x2_ends[0], Y_X2[0], x2_ends[1], Y_X2[1])
+    bus(nets["x2"], "TopMetal2", x2_ends[1] - x2_ends[0], Y_X2[1] - Y_X2[0], "middle")
+    pair(f"{nets['x1']}/{nets['x2']} over the CB row", x2_ends[1] - x2_ends[0],
+         ("TopMetal1", Y_X1[1] - Y_X1[0]), ("TopMetal2", Y_X2[1] - Y_X2[0]), "middle",
+         offset=(Y_X2[0] + Y_X2[1] - Y_X1[0] - Y_X1[1]) / 2)
 
-    box("TopMetal2", 2.0, Y_OUT[0], last, Y_OUT[1])
-    bus(nets["out"], "TopMetal2", 2.0, last, *Y_OUT)
-    label(nets["out"], "TopMetal2", x(20.0), (Y_OUT[0] + Y_OUT[1]) / 2)
+    # The output strap runs from the damping caps at the centre line to the outermost CB device.
+    box("TopMetal2", 2.0, Y_OUT[0], x2_ends[1], Y_OUT[1])
+    port(nets["out"], "TopMetal2", 2.0, Y_OUT[0], 10.0, Y_OUT[1])
+    bus(f"{nets['out']} feed", "TopMetal2", x2_ends[0] - 2.0, Y_OUT[1] - Y_OUT[0], "no taps")
+    bus(f"{nets['out']} taps", "TopMetal2", x2_ends[1] - x2_ends[0], Y_OUT[1] - Y_OUT[0], "port end")
+
+    # COIL FEED
+    # x1 on TopMetal1 under x2 on TopMetal2, from the middle of the row up between the CB devices
+    # and the decoupling caps to the top edge. x1's TopMetal1 is 0.7 um wider on the inner side, over
+    # its TopVia1 arrays.
+    x1_edges = (U_MID - FEED / 2 - 0.7, U_MID + FEED / 2)
+    x2_edges = (U_MID - FEED / 2, U_MID + FEED / 2)
+    box("TopMetal1", x1_edges[0], Y_X1[0], x1_edges[1], Y_X1_DOWN + 1.05)
+    vias(x(U_MID - 1.75), Y_X1_DOWN, 4, 4, 2)
+    box("Metal5", U_MID - 4.4, Y_X1_DOWN - 0.73, U_MID - 0.1, Y_X1_UP + 0.73)
+    vias(x(U_MID - 1.75), Y_X1_UP, 4, 4, 2)
+    box("TopMetal1", x1_edges[0], Y_X1_UP - 1.05, x1_edges[1], Y_TOP)
+    box("TopMetal2", x2_edges[0], Y_X2[0], x2_edges[1], Y_X2_DOWN + 1.93)
+    vias(x(U_MID + 2.0), Y_X2_DOWN, 5, 1, 2)
+    box("TopMetal1", U_MID + 0.5, Y_X2_DOWN - 1.93, U_MID + 3.5, Y_X2_UP + 1.93)
+    vias(x(U_MID + 2.0), Y_X2_UP, 5, 1, 2)
+    box("TopMetal2", x2_edges[0], Y_X2_UP - 1.93, x2_edges[1], Y_TOP)
+    port(nets["x1"], "TopMetal1", x1_edges[0], Y_TOP - 3.0, x1_edges[1], Y_TOP)
+    port(nets["x2"], "TopMetal2", x2_edges[0], Y_TOP - 3.0, x2_edges[1], Y_TOP)
+    x1_width, x2_width = x1_edges[1] - x1_edges[0], x2_edges[1] - x2_edges[0]
+    bus(f"{nets['x1']} feed", "TopMetal1", Y_TOP - Y_X1[1], x1_width, "no taps")
+    bus(f"{nets['x2']} feed", "TopMetal2", Y_TOP - Y_X2[1], x2_width, "no taps")
+    pair(f"{nets['x1']}/{nets['x2']} feed", Y_TOP - Y_X2[1], ("TopMetal1", x1_width), ("TopMetal2", x2_width),
+         "no taps", offset=0.35)
 
     # CB BASE DECOUPLING
-    # Eight caps under the output strap: top plates on the base, bottom plates on the return strap.
-    first = COLUMN0 + (COLUMNS - 1) * PITCH / 2 - (8 * DECAP + 7 * (DECAP_PITCH - DECAP)) / 2
-    for k in range(8):
-        u = first + k * DECAP_PITCH
+    # Four caps each side of the feed, above the output strap and clear of it. The base risers climb
+    # on Metal2 between the CB devices and reach TopMetal1 only above the strap.
+    for u in DECAP_U:
         capacitor(min(x(u), x(u + DECAP)), Y_DECAP, DECAP)
-    plates_end = first + 7 * DECAP_PITCH + DECAP
-    box("TopMetal1", first + 0.35, Y_DECAP + 0.35, plates_end - 0.35, Y_DECAP + DECAP - 0.35)
-    box("Metal5", first - 0.6, Y_DECAP - 0.6, U_END - 0.3, Y_DECAP + DECAP + 0.6)
-    bus(nets["gcb"], "Metal5", first - 0.6, U_END - 0.3, Y_DECAP - 0.6, Y_DECAP + DECAP + 0.6)
-    label(nets["gcb"], "Metal5", x(U_END - 2.0), Y_DECAP + DECAP / 2)
-    for c in replica:
-        u = column_u(c)
-        if first + 1.0 < u < plates_end - 1.0:
-            box("Metal2", u - 0.4, Y_B2[0], u + 0.4, Y_B2_STACK + 0.4)
-            stack(x(u), Y_B2_STACK, 1, 5)
-            box("TopMetal1", u - 0.95, Y_B2_STACK - 0.82, u + 0.95, Y_DECAP + 0.6)
+    for side in (-1, 1):
+        near = U_MID + side * (DECAP_GAP + 0.35)
+        far = U_MID + side * (DECAP_GAP + 3 * DECAP_PITCH + DECAP - 0.35)
+        box("TopMetal1", near, Y_DECAP + 0.35, far, Y_DECAP + DECAP - 0.35)
+    for u in RISER_U:
+        box("Metal2", u - 0.4, Y_B2[0], u + 0.4, Y_B2_STACK + 0.4)
+        stack(x(u), Y_B2_STACK, 1, 5)
+        box("TopMetal1", u - 0.82, Y_B2_STACK - 0.82, u + 0.82, Y_DECAP + 2.0)
+    # The gcb strap passes under the feed on Metal2, to keep its Metal5 away from x1.
+    for side in (-1, 1):
+        gap = U_MID + side * (DECAP_GAP - 0.6)
+        box("Metal5", GCB_U[(side + 1) // 2], Y_DECAP - 0.6, gap, Y_TOP)
+        for level in (1, 2, 3):
+            vias(x(gap + side * 0.3), (Y_DECAP - 0.6 + Y_TOP) / 2, level, 1, 35)
+    box("Metal2", U_MID - DECAP_GAP + 0.1, Y_DECAP - 0.6, U_MID + DECAP_GAP - 0.1, Y_TOP)
+    for end in GCB_U:
+        inner = end + (GCB_PIN if end < U_MID else -GCB_PIN)
+        port(nets["gcb"], "Metal5", end, Y_DECAP - 0.6, inner, Y_TOP)
+    bus(f"{nets['gcb']} strap", "Metal5", GCB_U[1] - GCB_U[0], Y_TOP - Y_DECAP + 0.6, "both ends")
 
 
-half(-1, {"side": "a", "x1": "x1a", "x2": "x2a", "out": "outp", "gcb": "gcba"})
-half(+1, {"side": "b", "x1": "x1b", "x2": "x2b", "out": "outn", "gcb": "gcbb"})
+half(-1, {"x1": "x1a", "x2": "x2a", "out": "outp", "gcb": "gcba"})
+half(+1, {"x1": "x1b", "x2": "x2b", "out": "outn", "gcb": "gcbb"})
+bus("emitter strap", "TopMetal1", 2 * (U_END - 0.3), Y_GND_TOP[1] - Y_GND_TOP[0], "along")
 
 # SHARED RAILS
 edge = column_u(COLUMNS - 2) + 1.0
 rect("Metal2", -edge, Y_VBCE[0], edge, Y_VBCE[1])
-label("vbce", "Metal2", 0.0, sum(Y_VBCE) / 2)
+pin("vbce", "Metal2", -5.0, Y_VBCE[0], 5.0, Y_VBCE[1])
 label("gnd", "TopMetal1", 0.0, sum(Y_GND_TOP) / 2)
-label("rep", "Metal2", 0.0, sum(Y_REP) / 2)
+pin("rep", "Metal3", -5.0, Y_REP[0], 5.0, Y_REP[1])
 
 # CENTRE CHANNEL
 # input common-mode damping, one bottom plate (mi) for both caps
@@ -297,7 +398,7 @@ for sign, net in ((-1, "inp"), (1, "inn")):
     capacitor(-12.4 if sign < 0 else 0.9, 44.0, 11.5)
     rect("TopMetal1", sign * 0.98, 44.08, sign * 11.32, Y_INPUT_CAP + 6.65)
     rect("TopMetal1", sign * 17.1, 33.0, sign * 19.0, Y_INPUT_CAP + 6.65)
-    label(net, "TopMetal1", sign * 6.0, Y_INPUT_CAP + 3.5)
+    pin(net, "TopMetal1", sign * 1.0, Y_INPUT_CAP + 0.35, sign * 11.3, Y_INPUT_CAP + 6.65)
     resistor(-15.5 if sign < 0 else 15.0, 34.0, 0.5, 7.6)
     stack(sign * 18.05, 33.6, 0, 5)
     rect("Metal1", sign * 18.5, 33.3, sign * 15.02, 33.87)
@@ -308,16 +409,17 @@ for u in (-9.0, -5.0, 5.0, 9.0):
 rect("Metal5", -15.7, 38.4, 15.7, 44.0)
 rect("Metal5", -0.3, 43.4, 0.3, 56.1)
 stack(0.0, 37.72, 0, 2, nx=2, ny=1)
-rect("Metal3", -2.0, 37.3, 2.0, Y_GND[1])
+rect("Metal3", -2.0, 37.3, 2.0, Y_CE + 0.7)
 
 # CB base feed from vcb
 for sign in (-1, 1):
     resistor(-27.0 if sign < 0 else 25.0, 83.0, 2.0, 1.5)
-    rect("Metal2", sign * 27.0, Y_B2[0], sign * 24.5, 82.92)
+    rect("Metal2", sign * 24.5, 82.4, sign * 28.1, 82.92)
+    rect("Metal2", sign * 27.6, 82.4, sign * 28.1, Y_B2[1])
     for u in (25.5, 26.5):
         vias(sign * u, 82.72, 0)
 rect("Metal1", -26.98, 84.63, 26.98, 84.93)
-label("vcb", "Metal1", 0.0, 84.78)
+pin("vcb", "Metal1", -5.0, 84.63, 5.0, 84.93)
 
 # output common-mode damping and its 4 pF block to gnd
 for sign in (-1, 1):
@@ -342,10 +444,24 @@ rect("Metal4", -2.0, Y_GND[0], 2.0, 108.95)
 vias(0.0, 108.65, 3, 3, 1)
 
 # BUS REPORT
-print("RF buses, partial self-inductance 0.2 l [ln(2l/(w+t)) + 0.5] nH with l in mm and t the metal's thickness")
-print(f"{'bus':24} {'metal':10} {'length um':>10} {'width um':>9} {'L pH':>7}")
-for name, metal, length, width in buses:
-    print(f"{name:24} {metal:10} {length:10.1f} {width:9.1f} {inductance_ph(length, width, THICKNESS[metal]):7.1f}")
+print("RF buses: partial self-inductance 0.2 l [ln(2l/(w+t)) + 0.5] nH (l in mm, t the metal's thickness),")
+print("and the share that taps spread evenly along the bus see: a third fed from one end, a twelfth from")
+print("the middle or both ends, all of it on a feed without taps. The emitter strap is tied down along its pin.")
+print(f"{'bus':22} {'metal':10} {'length um':>9} {'width um':>8} {'fed':>10} {'L pH':>7} {'eff pH':>7}")
+for name, metal, length, width, fed in buses:
+    self = inductance_ph(length, width, THICKNESS[metal])
+    effective = f"{self * SHARE[fed]:7.1f}" if fed in SHARE else f"{'-':>7}"
+    print(f"{name:22} {metal:10} {length:9.1f} {width:8.1f} {fed:>10} {self:7.1f} {effective}")
+print()
+print("Stacked x1/x2 sections: mutual inductance as filaments at the centre distance d, loop L1 + L2 - 2M for")
+print("equal and opposite currents, and its share as above.")
+print(f"{'section':26} {'length um':>9} {'d um':>5} {'L1 pH':>6} {'L2 pH':>6} {'M pH':>6} {'loop pH':>7} {'eff pH':>6}")
+for name, length, lower, upper, distance, fed in pairs:
+    self1 = inductance_ph(length, lower[1], THICKNESS[lower[0]])
+    self2 = inductance_ph(length, upper[1], THICKNESS[upper[0]])
+    mutual = mutual_ph(length, distance)
+    loop = self1 + self2 - 2 * mutual
+    print(f"{name:26} {length:9.1f} {distance:5.2f} {self1:6.1f} {self2:6.1f} {mutual:6.1f} {loop:7.1f} {loop * SHARE[fed]:6.1f}")
 
 os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
 layout.write(GDS)

@@ -66,9 +66,9 @@ set envelope = ( $envelope $&tend $&vamp )
 alter @venvelope[pwl] = [ $envelope ]
 let tstop = tend
 
-save v(rfout) vccpa#branch vcc#branch vdd#branch v(xdut.xcore.x1a) v(xdut.xcore.x1b) v(xdut.outp) v(xdut.outn) v(xdut.xcore.x2a) v(xdut.xcore.x2b)
+save v(rfout) vccpa#branch vcc#branch vdd#branch v(xdut.xcore.x1a) v(xdut.xcore.x1b) v(xdut.xcore.outp_stage) v(xdut.xcore.outn_stage) v(xdut.xcore.x2a) v(xdut.xcore.x2b)
 tran $&tmax $&tstop 0 $&tmax
-wrdata drive_record v(rfout) vccpa#branch vcc#branch vdd#branch v(xdut.xcore.x1a) v(xdut.xcore.x1b) v(xdut.outp) v(xdut.outn) v(xdut.xcore.x2a) v(xdut.xcore.x2b)
+wrdata drive_record v(rfout) vccpa#branch vcc#branch vdd#branch v(xdut.xcore.x1a) v(xdut.xcore.x1b) v(xdut.xcore.outp_stage) v(xdut.xcore.outn_stage) v(xdut.xcore.x2a) v(xdut.xcore.x2b)
 
 * ngspice 45 can crash while it frees a mismatch netlist after the run, so leave first.
 quit

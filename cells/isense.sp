@@ -4,7 +4,7 @@
 * 0.875 mA at 200 mV and their heating and voltage coefficients cancel. The unit body is 26 ohm/um
 * at w = 10u, plus about 7 ohm of heads. Tune lref (1.2% per 0.1 um) to move the trimmed Iq, never lunit.
 .param lunit=8.5u                                      ; about 229 ohm, Rs = 19.1 ohm
-.param lref=8.62u                                      ; Rs'/Rs = 12.17
+.param lref=8.65u                                      ; Rs'/Rs = 12.21
 
 * REPLICA CASCODE
 * The replica's 24 emitters sit in the stage's CE rows (rc_stage, port rep). Over them, 15 one-emitter

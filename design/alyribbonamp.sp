@@ -12,7 +12,7 @@ xbalun_out outp outn rfout gnd vccpa balun_out
 xstage inp_stage inn_stage x1a x1b x2a x2b outp_stage outn_stage vbce vcb gcba gcbb rep gnd rc_stage
 xbuses inp_stage inn_stage x1a x1b x2a x2b outp_stage outn_stage inp inn x1a_coil x1b_coil x2a_coil x2b_coil
 + outp outn stage_buses
-xcoils x1a_coil x2a_coil x1b_coil x2b_coil ribbon_coils
+xcoils x1a_coil x2a_coil x1b_coil x2b_coil gnd ribbon_coils
 
 * CB decoupling return
 * Kept here, outside the drawn core, because extraction gives no inductance.

@@ -4,16 +4,23 @@
 * Each side has Q 12 at 28 GHz, split into a DC part and a skin-effect branch whose resistance rises
 * above 20 GHz. The stage's x1 and x2 buses add 29 pH to each side (stage_buses), so each coil is 61 pH
 * of L_dm and the side's total stays at 90 pH. The loss of the whole side, bus included, sits here.
-.subckt ribbon_coils x1a x2a x1b x2b
-la x1a sa1 43.6p                    ; omega L_dm I_peak near 0.19 V at 12 mA
+.subckt ribbon_coils x1a x2a x1b x2b gnd
+la x1a sa1 52.5p                    ; omega L_dm I_peak near 0.19 V at 12 mA
 ra sa1 sa2 0.375                    ; DC part, 40% of the loss at 28 GHz
 rsa sa2 x2a 0.849                   ; skin effect, 0.563 ohm at 28 GHz
 lsa sa2 x2a 6.75p                   ; skin-effect corner at 20 GHz
-lb x2b sb1 43.6p
+lb x2b sb1 52.5p
 rb sb1 sb2 0.375
 rsb sb2 x1b 0.849
 lsb sb2 x1b 6.75p
 kab la lb 0.4                       ; coupling of a base line laid beside the collector line
+
+* COMMON-MODE DAMPING
+* Without it the extracted stage's common-mode K fell to 0.2 at ff_cold near 54 GHz. The midpoint
+* carries no differential current, so the resistor damps the common mode alone.
+xcda x1a mdamp cap_cmim w=8.1u l=8.1u ; 100 fF
+xcdb x1b mdamp cap_cmim w=8.1u l=8.1u
+xrdamp mdamp gnd gnd rppd w=10u l=0.5u b=0 ; 20 ohm
 .ends ribbon_coils
 
 * BUSES OF THE DRAWN STAGE
@@ -21,16 +28,16 @@ kab la lb 0.4                       ; coupling of a base line laid beside the co
 * between the stage's ports and the coils and baluns: the share that the spread taps see, and all of a
 * feed without taps. The emitter strap is the gnd port along its whole length and carries none.
 .subckt stage_buses inp inn x1a x1b x2a x2b outp outn inp_far inn_far x1a_far x1b_far x2a_far x2b_far outp_far outn_far
-linp inp_far inp 72p                ; 32 um feed and 190 um of taps on TopMetal1, fed at the centre line
-linn inn_far inn 72p
-lx1a x1a x1a_far 39p                ; middle-fed strap 14 pH and its feed 25 pH
-lx2a x2a x2a_far 26p                ; middle-fed strap 4 pH and its feed 22 pH
-kx12a lx1a lx2a 0.57                ; stacked pair, 29 pH for the coil's loop current
-lx1b x1b x1b_far 39p
-lx2b x2b x2b_far 26p
-kx12b lx1b lx2b 0.57
-loutp outp outp_far 76p             ; 91 um feed to the centre line 60 pH and its taps 16 pH
-loutn outn outn_far 76p
+linp inp_far inp 15p                ; 32 um feed and 190 um of taps on TopMetal1, fed at the centre line
+linn inn_far inn 15p
+lx1a x1a x1a_far 20p                ; middle-fed strap 14 pH and its feed 25 pH
+lx2a x2a x2a_far 12p                ; middle-fed strap 4 pH and its feed 22 pH
+kx12a lx1a lx2a 0.5                ; stacked pair, 29 pH for the coil's loop current
+lx1b x1b x1b_far 20p
+lx2b x2b x2b_far 12p
+kx12b lx1b lx2b 0.5
+loutp outp outp_far 10p             ; 91 um feed to the centre line 60 pH and its taps 16 pH
+loutn outn outn_far 10p
 .ends stage_buses
 
 * INPUT BALUN
@@ -39,9 +46,9 @@ loutn outn outn_far 76p
 .subckt balun_in rfin gnd inp inn ct
 lp rfin p1 2.0n
 rp p1 gnd 29.3                      ; Q 12 at 28 GHz
-ls1 inp s1 128p                     ; 200 pH with the stage's 72 pH input strap
+ls1 inp s1 185p                     ; 200 pH with the stage's 72 pH input strap
 rs1 s1 ct 2.93                      ; Q 12 at 28 GHz, strap included
-ls2 s2 inn 128p
+ls2 s2 inn 185p
 rs2 ct s2 2.93
 k1 lp ls1 0.75
 k2 lp ls2 0.75
@@ -57,9 +64,9 @@ xcp rfin gnd cap_cmim w=2.1u l=2.1u ; 7 fF trim of the input match
 * A higher load line gains little more, because the balun loss and the upper devices' Vce
 * (down to about 0.4 V at 1 dB compression with vcc at 1.9 V) then take the increase.
 .subckt balun_out outp outn rfout gnd ct
-lo1 outp o1 32p                     ; 108 pH with the stage's 76 pH output feed, which is not coupled
+lo1 outp o1 85p                     ; 108 pH with the stage's 76 pH output feed, which is not coupled
 ro1 o1 ct 1.58                      ; Q 12 at 28 GHz, feed included, carries half the collector DC
-lo2 o2 outn 32p
+lo2 o2 outn 85p
 ro2 ct o2 1.58
 lsec rfout s1 62p                   ; fewer secondary turns raise the load line to 200 ohm
 rsec s1 gnd 0.91                    ; Q 12 at 28 GHz

@@ -189,6 +189,7 @@ def main():
             f".include {header}\n"
             f".include {folder / 'loop_cells.spice'}\n"
             f".include {ROOT / 'benches' / 'loop.inc'}\n"
+            f".include {ROOT / 'benches' / 'vbce_load.inc'}\n"
             + control("xdac", driver)
             + ".end\n"
         )

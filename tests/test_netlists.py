@@ -55,9 +55,9 @@ def test_ballasts_are_equal_in_stage_replica_and_diode():
     assert len(sizes) == 1, sizes
 
 
-def test_dac_sweep_loads_vbce_with_the_same_ballast():
+def test_bias_benches_load_vbce_with_the_same_ballast():
     design = size(ballasted_instances("rc_stage")[0][1], "rppd")
-    loads = [line for line in instances(ROOT / "benches" / "dac_sweep.sp", "rppd") if line.split()[2] == "vbce"]
+    loads = [line for line in instances(ROOT / "benches" / "vbce_load.inc", "rppd") if line.split()[2] == "vbce"]
     assert len(loads) == 56
     assert {size(line, "rppd") for line in loads} == {design}
 

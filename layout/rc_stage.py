@@ -36,6 +36,9 @@ COLUMNS = 30
 U_END = COLUMN0 + (COLUMNS - 1) * PITCH + PITCH / 2
 U_MID = COLUMN0 + (COLUMNS - 1) * PITCH / 2
 FEED = 6.0                        # x2 feed to the coil, over x1
+OUT_FEED = (-15.5, -9.5)          # output feed to the top edge, from the middle toward the centre line
+INPUT_FEED = 30.0                 # input feed from the lower edge to the input strap
+OUT_STUB = 4.0                    # output strap between the CB row and the damping network
 Y_VBCE = (0.0, 2.5)
 Y_BALLAST = 4.0
 BALLAST_LENGTH = 50.0
@@ -54,13 +57,17 @@ Y_CB = 86.0
 Y_X2 = (76.0, 83.6)
 Y_X2_VIA = 83.1
 Y_OUT_STACK = 92.3
-Y_OUT = (91.3, 99.3)
-Y_B2_STACK = 101.6
-Y_DECAP = 108.0
+Y_OUT = (91.3, 96.3)
+Y_B2_STACK = Y_OUT[1] + 2.3
+Y_DECAP = Y_OUT[1] + 6.7
 DECAP = 16.0
 DECAP_PITCH = 16.6
-DECAP_GAP = 5.85                  # from the feed's centre line to the nearest MIM edge, clear of the risers
+# From the coil feed's centre line to the nearest MIM edge, toward the centre line and away from it.
+# The inner caps stand clear of the output feed, and the risers under it are left out.
+DECAP_GAP = (19.25, 5.85)
 GCB_PIN = 3.0
+INPUT_DAMPING_EDGE = 11.32        # outer edge of the input damping cap's plate
+OUTPUT_DAMPING_VIA = 12.5         # TopVia2 from the output strap down to the output damping network
 Y_TOP = Y_DECAP + DECAP + 0.6
 
 # Where the feed passes under the output strap, x2 drops to TopMetal1 and x1 to Metal5. x2's
@@ -68,8 +75,8 @@ Y_TOP = Y_DECAP + DECAP + 0.6
 # 0.85 um of oxide between them they extracted 3 fF more from x1 to x2.
 Y_X1_DOWN = 82.65
 Y_X2_DOWN = 87.3
-Y_X2_UP = 103.25
-Y_X1_UP = 107.9
+Y_X2_UP = Y_OUT[1] + 3.95
+Y_X1_UP = Y_X2_UP + 4.65
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -154,12 +161,17 @@ def mutual_ph(length, distance):
 
 
 # Taps spread evenly along a bus fed from one end see a third of its self-inductance, and fed from
-# the middle (or from both ends) a twelfth. A feed without taps carries it all.
+# the middle (or from both ends) a twelfth. A feed without taps carries it all. A feed that lands
+# a distance a from the middle adds (a / l)^2.
 SHARE = {"port end": 1 / 3, "middle": 1 / 12, "both ends": 1 / 12, "no taps": 1.0}
 
 
-def bus(name, metal, length, width, fed):
-    buses.append((name, metal, length, width, fed))
+def bus(name, metal, length, width, fed, offset=0.0):
+    share = SHARE.get(fed)
+    if fed == "middle" and abs(offset) > 0.05:
+        share += (offset / length) ** 2
+        fed = f"{abs(offset):.1f} um off middle"
+    buses.append((name, metal, length, width, fed, share))
 
 
 def pair(name, length, lower, upper, fed, offset=0.0):
@@ -212,11 +224,18 @@ assert abs(sum(map(column_u, STAGE)) / 16 - sum(map(column_u, REPLICA)) / 12) < 
 # The CB devices sit over the CE row's middle, five each side of the coil feed.
 CB_COLUMNS = sorted(c for k in range(5) for c in (COLUMNS // 2 - 2 - k, COLUMNS // 2 + 1 + k))
 CB_U = [column_u(c) for c in CB_COLUMNS]
-RISER_U = sorted({u + side * PITCH / 2 for u in CB_U for side in (-1, 1)})
-DECAP_U = [U_MID + side * (DECAP_GAP + k * DECAP_PITCH) - (DECAP if side < 0 else 0)
+RISER_U = sorted({round(u + side * PITCH / 2, 3) for u in CB_U for side in (-1, 1)})
+RISER_U = [u for u in RISER_U if not U_MID - DECAP_GAP[0] < u < U_MID]
+
+
+def decap_gap(side):
+    return DECAP_GAP[(side + 1) // 2]
+
+
+DECAP_U = [U_MID + side * (decap_gap(side) + k * DECAP_PITCH) - (DECAP if side < 0 else 0)
            for side in (-1, 1) for k in range(4)]
-GCB_U = (U_MID - DECAP_GAP - 3 * DECAP_PITCH - DECAP - 0.6 - GCB_PIN,
-         U_MID + DECAP_GAP + 3 * DECAP_PITCH + DECAP + 0.6 + GCB_PIN)
+GCB_U = (U_MID - decap_gap(-1) - 3 * DECAP_PITCH - DECAP - 0.6 - GCB_PIN,
+         U_MID + decap_gap(1) + 3 * DECAP_PITCH + DECAP + 0.6 + GCB_PIN)
 
 
 def half(s, nets):
@@ -256,7 +275,19 @@ def half(s, nets):
         capacitor(x(centre) - 3.5, Y_INPUT_CAP, 7.0)
         box("Metal5", centre - 4.1, Y_CAP_STACK - 0.6, centre + 4.1, Y_INPUT_CAP - 0.5)
         stack(x(column_u(c)), Y_CAP_STACK, 1, 4, nx=2, ny=1)
-    box("TopMetal1", 0.95, Y_INPUT_CAP + 0.35, input_cap_u(STAGE[-1]) + 3.15, Y_INPUT_CAP + 6.65)
+
+    # input strap on the caps' plates, fed at its middle from the lower edge
+    strap = (Y_INPUT_CAP + 0.35, Y_INPUT_CAP + 6.65)
+    taps = (input_cap_u(STAGE[0]) - 3.5, input_cap_u(STAGE[-1]) + 3.5)
+    feed = (U_MID - INPUT_FEED / 2, U_MID + INPUT_FEED / 2)
+    box("TopMetal1", 0.95, strap[0], taps[1] - 0.35, strap[1])
+    box("TopMetal2", feed[0], 0.0, feed[1], strap[1])
+    vias(x(U_MID), sum(strap) / 2, 5, 14, 3)
+    port(nets["in"], "TopMetal2", feed[0], 0.0, feed[1], 3.0)
+    bus(f"{nets['in']} taps", "TopMetal1", taps[1] - taps[0], strap[1] - strap[0], "middle",
+        offset=U_MID - sum(taps) / 2)
+    bus(f"{nets['in']} feed", "TopMetal2", strap[0], INPUT_FEED, "no taps")
+    bus(f"{nets['in']} stub", "TopMetal1", U_MID - INPUT_DAMPING_EDGE, strap[1] - strap[0], "no taps")
 
     # SUBSTRATE TIE
     box("Activ", COLUMN0 - 3.0, Y_PTAP[0], U_END - 0.3, Y_PTAP[1])
@@ -325,11 +356,18 @@ def half(s, nets):
          ("TopMetal1", Y_X1[1] - Y_X1[0]), ("TopMetal2", Y_X2[1] - Y_X2[0]), "middle",
          offset=(Y_X2[0] + Y_X2[1] - Y_X1[0] - Y_X1[1]) / 2)
 
-    # The output strap runs from the damping caps at the centre line to the outermost CB device.
-    box("TopMetal2", 2.0, Y_OUT[0], x2_ends[1], Y_OUT[1])
-    port(nets["out"], "TopMetal2", 2.0, Y_OUT[0], 10.0, Y_OUT[1])
-    bus(f"{nets['out']} feed", "TopMetal2", x2_ends[0] - 2.0, Y_OUT[1] - Y_OUT[0], "no taps")
-    bus(f"{nets['out']} taps", "TopMetal2", x2_ends[1] - x2_ends[0], Y_OUT[1] - Y_OUT[0], "port end")
+    # The output strap runs from the damping network at the centre line to the outermost CB device,
+    # and its feed rises beside the coil feed to the top edge.
+    feed = (U_MID + OUT_FEED[0], U_MID + OUT_FEED[1])
+    stub = (sum(Y_OUT) / 2 - OUT_STUB / 2, sum(Y_OUT) / 2 + OUT_STUB / 2)
+    box("TopMetal2", OUTPUT_DAMPING_VIA - 1.5, stub[0], x2_ends[0], stub[1])
+    box("TopMetal2", x2_ends[0], Y_OUT[0], x2_ends[1], Y_OUT[1])
+    box("TopMetal2", feed[0], Y_OUT[1], feed[1], Y_TOP)
+    port(nets["out"], "TopMetal2", feed[0], Y_TOP - 3.0, feed[1], Y_TOP)
+    bus(f"{nets['out']} taps", "TopMetal2", x2_ends[1] - x2_ends[0], Y_OUT[1] - Y_OUT[0], "middle",
+        offset=sum(feed) / 2 - sum(x2_ends) / 2)
+    bus(f"{nets['out']} feed", "TopMetal2", Y_TOP - Y_OUT[1], feed[1] - feed[0], "no taps")
+    bus(f"{nets['out']} stub", "TopMetal2", sum(feed) / 2 - OUTPUT_DAMPING_VIA, OUT_STUB, "no taps")
 
     # COIL FEED
     # x1 on TopMetal1 under x2 on TopMetal2, from the middle of the row up between the CB devices
@@ -361,28 +399,30 @@ def half(s, nets):
     for u in DECAP_U:
         capacitor(min(x(u), x(u + DECAP)), Y_DECAP, DECAP)
     for side in (-1, 1):
-        near = U_MID + side * (DECAP_GAP + 0.35)
-        far = U_MID + side * (DECAP_GAP + 3 * DECAP_PITCH + DECAP - 0.35)
+        near = U_MID + side * (decap_gap(side) + 0.35)
+        far = U_MID + side * (decap_gap(side) + 3 * DECAP_PITCH + DECAP - 0.35)
         box("TopMetal1", near, Y_DECAP + 0.35, far, Y_DECAP + DECAP - 0.35)
     for u in RISER_U:
         box("Metal2", u - 0.4, Y_B2[0], u + 0.4, Y_B2_STACK + 0.4)
         stack(x(u), Y_B2_STACK, 1, 5)
         box("TopMetal1", u - 0.82, Y_B2_STACK - 0.82, u + 0.82, Y_DECAP + 2.0)
-    # The gcb strap passes under the feed on Metal2, to keep its Metal5 away from x1.
+    # The gcb strap passes under the feeds on Metal2, to keep its Metal5 away from x1. It is fed from
+    # both ends, so little current crosses at the middle and the crossing can be narrow.
+    middle = (Y_DECAP - 0.6 + Y_TOP) / 2
     for side in (-1, 1):
-        gap = U_MID + side * (DECAP_GAP - 0.6)
-        box("Metal5", GCB_U[(side + 1) // 2], Y_DECAP - 0.6, gap, Y_TOP)
+        edge = U_MID + side * (decap_gap(side) - 0.6)
+        box("Metal5", GCB_U[(side + 1) // 2], Y_DECAP - 0.6, edge, Y_TOP)
         for level in (1, 2, 3):
-            vias(x(gap + side * 0.3), (Y_DECAP - 0.6 + Y_TOP) / 2, level, 1, 35)
-    box("Metal2", U_MID - DECAP_GAP + 0.1, Y_DECAP - 0.6, U_MID + DECAP_GAP - 0.1, Y_TOP)
+            vias(x(edge + side * 0.3), middle, level, 1, 12)
+    box("Metal2", U_MID - decap_gap(-1) + 0.1, middle - 3.0, U_MID + decap_gap(1) - 0.1, middle + 3.0)
     for end in GCB_U:
         inner = end + (GCB_PIN if end < U_MID else -GCB_PIN)
         port(nets["gcb"], "Metal5", end, Y_DECAP - 0.6, inner, Y_TOP)
     bus(f"{nets['gcb']} strap", "Metal5", GCB_U[1] - GCB_U[0], Y_TOP - Y_DECAP + 0.6, "both ends")
 
 
-half(-1, {"x1": "x1a", "x2": "x2a", "out": "outp", "gcb": "gcba"})
-half(+1, {"x1": "x1b", "x2": "x2b", "out": "outn", "gcb": "gcbb"})
+half(-1, {"in": "inp", "x1": "x1a", "x2": "x2a", "out": "outp", "gcb": "gcba"})
+half(+1, {"in": "inn", "x1": "x1b", "x2": "x2b", "out": "outn", "gcb": "gcbb"})
 bus("emitter strap", "TopMetal1", 2 * (U_END - 0.3), Y_GND_TOP[1] - Y_GND_TOP[0], "along")
 
 # SHARED RAILS
@@ -394,11 +434,10 @@ pin("rep", "Metal3", -5.0, Y_REP[0], 5.0, Y_REP[1])
 
 # CENTRE CHANNEL
 # input common-mode damping, one bottom plate (mi) for both caps
-for sign, net in ((-1, "inp"), (1, "inn")):
+for sign in (-1, 1):
     capacitor(-12.4 if sign < 0 else 0.9, 44.0, 11.5)
-    rect("TopMetal1", sign * 0.98, 44.08, sign * 11.32, Y_INPUT_CAP + 6.65)
+    rect("TopMetal1", sign * 0.98, 44.08, sign * INPUT_DAMPING_EDGE, Y_INPUT_CAP + 6.65)
     rect("TopMetal1", sign * 17.1, 33.0, sign * 19.0, Y_INPUT_CAP + 6.65)
-    pin(net, "TopMetal1", sign * 1.0, Y_INPUT_CAP + 0.35, sign * 11.3, Y_INPUT_CAP + 6.65)
     resistor(-15.5 if sign < 0 else 15.0, 34.0, 0.5, 7.6)
     stack(sign * 18.05, 33.6, 0, 5)
     rect("Metal1", sign * 18.5, 33.3, sign * 15.02, 33.87)
@@ -426,8 +465,8 @@ for sign in (-1, 1):
     capacitor(-8.7 if sign < 0 else 0.6, 92.0, 8.1)
     rect("TopMetal1", sign * 0.95, 92.35, sign * 14.0, 99.75)
     rect("TopMetal1", sign * 11.05, 99.75, sign * 14.0, 106.93)
-    for y in (94.0, 95.96):
-        vias(sign * 12.5, y, 5)
+    for y in (-0.98, 0.98):
+        vias(sign * OUTPUT_DAMPING_VIA, sum(Y_OUT) / 2 + y, 5)
     resistor(-12.25 if sign < 0 else 11.75, 103.0, 0.5, 2.7)
     stack(sign * 12.0, 102.72, 0, 4, nx=1, ny=1)
     rect("Metal5", sign * 12.45, 100.5, sign * 8.5, 102.95)
@@ -446,12 +485,14 @@ vias(0.0, 108.65, 3, 3, 1)
 # BUS REPORT
 print("RF buses: partial self-inductance 0.2 l [ln(2l/(w+t)) + 0.5] nH (l in mm, t the metal's thickness),")
 print("and the share that taps spread evenly along the bus see: a third fed from one end, a twelfth from")
-print("the middle or both ends, all of it on a feed without taps. The emitter strap is tied down along its pin.")
-print(f"{'bus':22} {'metal':10} {'length um':>9} {'width um':>8} {'fed':>10} {'L pH':>7} {'eff pH':>7}")
-for name, metal, length, width, fed in buses:
+print("the middle or both ends, all of it on a feed without taps. A feed that lands a from the middle adds")
+print("(a/l)^2. A stub runs from the foot of its feed to the damping network. The emitter strap is tied down")
+print("along its pin.")
+print(f"{'bus':22} {'metal':10} {'length um':>9} {'width um':>8} {'fed':>18} {'L pH':>7} {'eff pH':>7}")
+for name, metal, length, width, fed, share in buses:
     self = inductance_ph(length, width, THICKNESS[metal])
-    effective = f"{self * SHARE[fed]:7.1f}" if fed in SHARE else f"{'-':>7}"
-    print(f"{name:22} {metal:10} {length:9.1f} {width:8.1f} {fed:>10} {self:7.1f} {effective}")
+    effective = f"{self * share:7.1f}" if share else f"{'-':>7}"
+    print(f"{name:22} {metal:10} {length:9.1f} {width:8.1f} {fed:>18} {self:7.1f} {effective}")
 print()
 print("Stacked x1/x2 sections: mutual inductance as filaments at the centre distance d, loop L1 + L2 - 2M for")
 print("equal and opposite currents, and its share as above.")

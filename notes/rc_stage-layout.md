@@ -11,40 +11,79 @@ about its own centre, so the twelve replica emitters of a half have the same cen
 stage emitters. Below the row lies one ballast array of 30 rppd, dummies included, all 50 um long and
 all running upward from vbce.
 
+Every RF port of a half is fed at the middle of that half, over the middle of its CE row, and lies on
+top metal at the top or bottom edge of the cell, so that a balun or a coil can land on it with no lead.
+The damping networks stay at the centre line, and each strap runs on from its feed to them. The top
+edge of a half is the top of its decoupling caps. Only the 4 pF block at the centre line reaches
+higher.
+
+- The input strap (TopMetal1, on the plates of the 16 input caps) is fed at its middle by a 30 um
+  TopMetal2 feed that runs down over the ballast array to the lower edge, where the input port is.
+  Toward the centre line the strap runs on to the input damping cap.
 - The ten CB devices of a half sit over the middle of the CE row (columns 9 to 13 and 16 to 20), five
   each side of the coil feed. Their TopMetal2 x2 bus (76 um) lies over the TopMetal1 x1 bus.
 - x1 and x2 leave the row at its middle as a stacked pair and run up between the CB devices and the
   decoupling caps to the top edge, where both ports are. Where the pair passes under the output
   strap, x2 drops to TopMetal1 and x1 to Metal5, side by side.
-- The output strap (TopMetal2) runs from the damping caps at the centre line, where its port is, to
-  the outermost CB device. It crosses the coil feed.
-- The eight 385 fF decoupling caps of a half sit above the output strap, four each side of the feed.
-  Base risers climb on Metal2 at every CB cell edge and reach TopMetal1 only above the strap, so no
-  output metal lies over a CB base.
-- The gcb strap (Metal5, the caps' bottom plates) passes under the feed on Metal2 and has a pin at
-  each end.
+- The output strap (TopMetal2, 5 um) spans the CB row. Its 6 um feed leaves it 12.5 um from the
+  middle, on the side of the centre line, and rises to the output port at the top edge beside the
+  x1/x2 ports. Toward the centre line the strap narrows to 4 um and runs on to the output damping
+  network. That side was chosen because it shortens this stub by 25 um.
+- The eight 385 fF decoupling caps of a half sit above the output strap, four each side of the
+  feeds. The inner group starts 19.25 um from the coil feed's centre line to stand clear of the
+  output feed, and the outer group 5.85 um. Base risers climb on Metal2 at the CB cell edges and reach
+  TopMetal1 only above the strap, so no output metal lies over a CB base. The two risers that would
+  sit under the output feed are left out, so ten risers remain.
+- The gcb strap (Metal5, the caps' bottom plates) crosses under the feeds on Metal2, 6 um wide at
+  the middle of its height, and has a pin at each end. It is fed from both ends, so little current
+  crosses at the middle.
 - The emitter strap carries the gnd pin along its whole length on TopMetal1, so that the chip's ground
   plane can be tied to it anywhere. Every port has a pin-purpose shape and a label, as the kit's own
   cells have.
 - rep runs on Metal3 (2.7 um for the 5.3 mA of a half's replica) between the emitter strap and x1.
   The x1 risers are narrowed to 0.5 um where they cross it.
 
+| port | metal | place |
+|---|---|---|
+| inp, inn | TopMetal2 | lower edge, middle of its half, 30 um wide |
+| x1a, x1b | TopMetal1 | top edge, middle of its half, under x2 |
+| x2a, x2b | TopMetal2 | top edge, middle of its half, over x1 |
+| outp, outn | TopMetal2 | top edge, 12.5 um from the middle toward the centre line, 6 um wide |
+| gcba, gcbb | Metal5 | both ends of the gcb strap |
+| gnd | TopMetal1 | along the whole emitter strap |
+| vbce | Metal2 | lower rail, at the centre line |
+| vcb | Metal1 | centre line, between the CB base feed resistors |
+| rep | Metal3 | centre line |
+
 ## Bus inductance
 Extraction gives no inductance, so the script prints an estimate for every RF bus. A bus with taps
 spread along it is counted at a third of its partial self-inductance when fed from one end and at a
-twelfth when fed from the middle or from both ends. A feed without taps counts in full. The table is
-for half a, and half b is the same.
+twelfth when fed from the middle or from both ends. A feed that lands a distance a from the middle
+adds (a/l)^2 of it. A feed without taps counts in full. The table is for half a, and half b is the
+same.
 
 | bus | metal | length (um) | width (um) | fed | self (pH) | effective (pH) |
 |---|---|---|---|---|---|---|
+| inp taps | TopMetal1 | 187.9 | 6.3 | middle | 162.1 | 13.5 |
+| inp feed | TopMetal2 | 57.4 | 30.0 | no taps | 20.0 | 20.0 |
+| inp stub | TopMetal1 | 119.2 | 6.3 | no taps | 91.9 | 91.9 |
 | x1a | TopMetal1 | 182.9 | 4.0 | middle | 168.6 | 14.1 |
 | x2a | TopMetal2 | 75.7 | 7.6 | middle | 47.8 | 4.0 |
-| x1a feed | TopMetal1 | 44.2 | 6.7 | no taps | 24.9 | 24.9 |
-| x2a feed | TopMetal2 | 41.0 | 6.0 | no taps | 22.2 | 22.2 |
-| outp feed | TopMetal2 | 90.7 | 8.0 | no taps | 59.9 | 59.9 |
-| outp taps | TopMetal2 | 75.7 | 8.0 | port end | 47.3 | 15.8 |
-| gcba strap | Metal5 | 150.5 | 17.2 | both ends | 100.4 | 8.4 |
+| x1a feed | TopMetal1 | 39.2 | 6.7 | no taps | 21.2 | 21.2 |
+| x2a feed | TopMetal2 | 36.0 | 6.0 | no taps | 18.6 | 18.6 |
+| outp taps | TopMetal2 | 75.7 | 5.0 | 12.5 um off middle | 52.1 | 5.8 |
+| outp feed | TopMetal2 | 23.3 | 6.0 | no taps | 10.0 | 10.0 |
+| outp stub | TopMetal2 | 105.5 | 4.0 | no taps | 82.4 | 82.4 |
+| gcba strap | Metal5 | 163.9 | 17.2 | both ends | 112.1 | 9.3 |
 | emitter strap (both halves) | TopMetal1 | 461.4 | 5.0 | along its pin | 496.6 | |
+
+A stub runs from the foot of its feed, on the strap, to the damping network, so the feed and the
+stub together make the path from the port to the damping cap. The stub shares its first part with
+the strap's taps, but the common-mode current that the damping network takes passes no tap and
+sees the whole stub. The output stub is 5 um wide for its last 25 um, where it is the taps strap.
+In the lumped model each stub sits in series between the strap's feed point and its damping
+network. Note that 91.9 pH with the 200 fF input damping caps is resonant near 37 GHz, and 82.4 pH
+with the 100 fF output caps near 55 GHz, both inside the 1 to 60 GHz range of the stability rows.
 
 For the stacked x1/x2 pair the mutual inductance is taken for filaments at the centre distance of
 the two metals (5.3 um in the kit's typical stack), and the loop value is L1 + L2 - 2M for equal and
@@ -53,47 +92,49 @@ opposite currents.
 | section | length (um) | L1 (pH) | L2 (pH) | M (pH) | loop (pH) | effective loop (pH) |
 |---|---|---|---|---|---|---|
 | over the CB row, fed from the middle | 75.7 | 56.4 | 47.8 | 36.2 | 31.9 | 2.7 |
-| feed | 41.0 | 22.5 | 22.2 | 15.3 | 14.1 | 14.1 |
+| feed | 36.0 | 18.8 | 18.6 | 12.6 | 12.1 | 12.1 |
 
 The feed is counted as TopMetal1 under TopMetal2 over its whole length, although x1 is on Metal5
-for 27 um of it. Note that the middle feed does not lower the sum seen by the interstage coil. By the
-same formulas the first drawing's pair (165 um, every CB device over a CE device, fed from the inner
-end) had an effective loop of 19 pH, and the outputs 52 pH. Here x1 alone (14.1 pH) plus x2 alone
-(4.0 pH), less twice the mutual over the CB row (2 x 3.0 pH), plus the feed loop (14.1 pH) and the 3 um
-by which x1's feed is longer (2.4 pH) give about 29 pH, and an output gives 76 pH. With the CB
-devices at the middle of the row, the outer parts of x1 have no x2 above them, and the feed and the
-output must travel to the top edge and to the centre line.
+for 24 um of it. Note that the middle feed does not lower the sum seen by the interstage coil. Here
+x1 alone (14.1 pH) plus x2 alone (4.0 pH), less twice the mutual over the CB row (2 x 3.0 pH), plus
+the feed loop (12.1 pH) and the 3.2 um by which x1's feed is longer (2.4 pH) give about 27 pH, against
+29 pH in the previous drawing. The pair cannot be shortened further without moving the decoupling
+caps, whose top edge sets the port's place. The caps stay over the CB row to hold the CB bases at low
+impedance.
+
+From port to taps the input now sees about 34 pH (feed and middle-fed taps) and the output about
+16 pH, against 72 pH and 76 pH in the previous drawing, where both were fed from the centre line.
 
 ## Extracted capacitance
 From `build/extracted/rc_stage.spice` (Magic, capacitance only), for half a. Half b is the same.
-The first drawing's figures are from its own schematic, which had 16 CB devices a side and 8
-replica emitters a row.
+The last column is the previous drawing, with the input and output ports at the centre line.
 
-| net | total (fF) | to gnd | to x1 | to x2 | to the output | to the CB base | to gcb | to rep | first drawing, total |
+| net | total (fF) | to gnd | to x1 | to x2 | to the output | to the CB base | to gcb | to rep | previous drawing, total |
 |---|---|---|---|---|---|---|---|---|---|
-| x1a | 63.0 | 39.2 | | 11.0 | 0.44 | 3.8 | 2.8 | 5.5 | 63.5 |
-| x2a | 36.6 | 10.8 | 11.0 | | 6.6 | 7.5 | 0.21 | 0.38 | 55.8 |
-| outp | 37.0 | 23.6 | 0.44 | 6.6 | | 2.8 | | | 48.0 |
-| b2a (CB bases) | 68.1 | 43.3 | 3.8 | 7.5 | 2.8 | | 10.5 | | 65.2 |
-| gcba | 47.8 | 34.4 | 2.8 | 0.21 | | 10.5 | | | 37.9 |
+| x1a | 60.2 | 39.9 | | 10.7 | 0.44 | 2.3 | 1.04 | 5.5 | 63.0 |
+| x2a | 35.4 | 10.3 | 10.7 | | 6.95 | 6.9 | 0.13 | 0.38 | 36.6 |
+| outp | 36.3 | 22.8 | 0.44 | 6.95 | | 2.6 | 0.59 | | 37.0 |
+| b2a (CB bases) | 60.4 | 38.2 | 2.3 | 6.9 | 2.6 | | 10.2 | | 68.1 |
+| gcba | 44.2 | 32.2 | 1.04 | 0.13 | 0.59 | 10.2 | | | 47.8 |
 
-The output also has 1.8 fF to mo and 0.96 fF to outn. Nothing couples gcba to gcbb, or b2a to b2b,
-in the extracted netlist.
+The output also has 1.7 fF to mo, 0.63 fF to mc and 0.59 fF to outn. The input carries 67.6 fF of
+wiring capacitance (55.4 fF before), 43.1 fF of it to gnd, 2.2 fF to mi, 1.4 fF to inn and about
+1.2 fF to each CE base beside its own input cap. The 12 fF added is the input feed over the ballast
+array. mi has 18.0 fF (18.0 fF before) and mo 15.6 fF (15.9 fF). Nothing couples gcba to gcbb, or b2a to b2b, in the
+extracted netlist. Output to x2 is 0.3 fF above the previous drawing, because the output feed runs
+beside x2's feed for 23 um.
 
 ## Gain of the extracted stage
-`signoff run signoff/rc_stage.toml -j 3` on this drawing gave S21 at 28 GHz of 17.9 dB at tt,
-13.9 dB at ss_hot, 16.0 dB at ss_cold, 20.9 dB at ff_cold and 18.6 dB at ff_hot. The same bench
-printed S11 of -16.0 dB at tt and -11.2 dB at ff_cold, and a differential K of at least 6.3. The
-common-mode K and the drive bench have not been run on this drawing. The first drawing's figures
-below were taken with the earlier schematic and are kept for reference only.
+`signoff run signoff/rc_stage.toml -j 3` on this drawing gave S21 at 28 GHz of 9.39 dB at tt,
+8.17 dB at ss_hot, 9.97 dB at ss_cold, 10.72 dB at ff_cold and 8.68 dB at ff_hot, with S11 of -3.8 dB
+at tt and a differential K of at least 4.47. The previous drawing gave 9.91, 8.64, 10.46, 11.31 and
+9.26 dB on the same bench. Both runs carry the previous drawing's bus estimates in the passives
+(72 pH input, 76 pH output, 39 pH on x1 and 26 pH on x2), so neither includes the shorter feeds
+given above. The common-mode K and the drive bench have not been run on this drawing.
 
-The configuration of the first drawing gave 16.5 dB of S21 at tt, 12.2 dB at ss_hot, 14.4 dB at
-ss_cold, 20.7 dB at ff_cold and 18.2 dB at ff_hot, against 19.3 dB at tt for the same bench on the
-schematic without its wire loads. S11 at tt moved from -6.4 dB to -14.3 dB. The drive bench at tt,
-run by hand with that extracted stage, gave an OP1dB of 5.55 dBm against the specification's 6 dBm
-(8.50 dBm on the schematic), a peak PAE of 19.8%, 1.43 deg of AM-PM and a lower Vce peak of 1.07 V.
-The lower devices compress at a fixed base drive, so OP1dB falls with the gain that the untuned
-extraction loses. That run took 16.5 minutes on one core, against 8 to 11 minutes for the schematic.
+Earlier figures, taken before the buses were carried in the passives, are not comparable. On that
+bench the previous drawing gave 17.9 dB at tt, and the first drawing's stage, run by hand in the
+drive bench at tt, gave an OP1dB of 5.55 dBm against the specification's 6 dBm.
 
 ## Failures met on the way
 Each failure below was met on the way to a clean DRC and an LVS match, and each fix is in the script
@@ -172,8 +213,9 @@ common-mode bench.
 
 ### Base riser beside a decoupling cap
 A base riser's TopMetal1 stopped 0.55 um short of the next cap's MIM (MIM.e asks 0.6 um) where it
-rose under the gap between two caps. The caps now start 5.85 um from the feed's centre line and the
-risers are 1.64 um wide, so that every riser lies wholly under one cap.
+rose under the gap between two caps. The nearest cap of each group now starts 0.85 um inside its
+riser's centre line (5.85 um from the feed's centre line on the outer side) and the risers are 1.64 um
+wide, so that every riser lies wholly under one cap.
 
 ### Riser ending at the cap's corner
 A riser that ended 0.25 um above the lower edge of the caps' TopMetal1 plate, and stuck out 0.32 um
@@ -189,3 +231,27 @@ now 0.7 um wider on that side.
 After rep moved to Metal3, LVS found rep and gnd shorted. The centre's Metal3 from the input damping
 resistor to the emitter strap still reached the strap's old top edge and crossed rep. It now stops
 at the emitter pads like the strap.
+
+### Output capacitance with the output fed at the middle
+The first clean drawing with the output fed at the middle extracted 37.9 fF on each output, against
+the 37.0 fF of the previous drawing. Its strap and stub were 6 um wide and its feed 8 um wide, 4.5 um
+from x2's TopMetal2. A run without the output feed, taken once the feed was 6 um wide, showed
+what a feed costs: 1.2 fF to gnd, 0.6 fF to x2, 0.3 fF to the CB base and 0.4 fF to gcb, where it
+passes over the gcb crossing. These changes brought the output to 36.3 fF:
+
+- The stub is 4 um wide, since it carries no DC and only the damping network's current.
+- The feed is 6 um wide and 6.5 um from x2's TopMetal2.
+- The taps strap is 5 um wide (the 9 mA a side at compression needs 0.6 um of TopMetal2), which
+  brings the crossing and the caps above it 1 um lower.
+- The gcb crossing is 6 um wide instead of the caps' full 17.2 um, which also took x1's coupling to
+  gcb from 2.4 fF to 1.0 fF.
+- The decoupling row moved 2 um down, to 6.7 um above the strap, which shortened the x1/x2 feed by
+  2 um. At 4.7 um the coupling from the output to the CB base rose to 3.1 fF, above the previous
+  2.8 fF, so the row was not moved further.
+
+### Doubled input strap
+A TopMetal2 strap over the whole input strap, tied down at every input cap, would have taken the
+input stub from 91.9 pH to about 79 pH and the taps from 13.5 pH to about 12 pH. The first attempt
+failed DRC, because the TopVia2 arrays of the caps next to the feed overlapped the feed's own array
+(TV2.a, TV2.b) and the two halves' TopMetal2 came 1.9 um apart at the centre line (TM2.b). It also
+added 13 fF to gnd on each input, so the strap stays on TopMetal1 alone.

@@ -28,16 +28,16 @@ xrdamp mdamp gnd gnd rppd w=10u l=0.5u b=0 ; 20 ohm
 * between the stage's ports and the coils and baluns: the share that the spread taps see, and all of a
 * feed without taps. The emitter strap is the gnd port along its whole length and carries none.
 .subckt stage_buses inp inn x1a x1b x2a x2b outp outn inp_far inn_far x1a_far x1b_far x2a_far x2b_far outp_far outn_far
-linp inp_far inp 15p                ; 32 um feed and 190 um of taps on TopMetal1, fed at the centre line
-linn inn_far inn 15p
-lx1a x1a x1a_far 20p                ; middle-fed strap 14 pH and its feed 25 pH
-lx2a x2a x2a_far 12p                ; middle-fed strap 4 pH and its feed 22 pH
-kx12a lx1a lx2a 0.5                ; stacked pair, 29 pH for the coil's loop current
-lx1b x1b x1b_far 20p
-lx2b x2b x2b_far 12p
-kx12b lx1b lx2b 0.5
-loutp outp outp_far 10p             ; 91 um feed to the centre line 60 pH and its taps 16 pH
-loutn outn outn_far 10p
+linp inp_far inp 34p                ; middle-fed strap 14 pH and its feed 20 pH
+linn inn_far inn 34p
+lx1a x1a x1a_far 35p                ; middle-fed strap 14 pH and its feed 21 pH
+lx2a x2a x2a_far 23p                ; middle-fed strap 4 pH and its feed 19 pH
+kx12a lx1a lx2a 0.55                ; stacked pair, 27 pH for the coil's loop current
+lx1b x1b x1b_far 35p
+lx2b x2b x2b_far 23p
+kx12b lx1b lx2b 0.55
+loutp outp outp_far 16p             ; taps fed 12.5 um off their middle 6 pH and the feed 10 pH
+loutn outn outn_far 16p
 .ends stage_buses
 
 * INPUT BALUN

@@ -210,21 +210,4 @@ xcd2b6 b2b gcbb cap_cmim w=16u l=16u
 xcd2b7 b2b gcbb cap_cmim w=16u l=16u
 xcd2b8 b2b gcbb cap_cmim w=16u l=16u
 
-* COMMON-MODE DAMPING
-* Capacitors from each side to a midpoint, and the resistor on the midpoint, carry no differential
-* current. The resistors in parallel with the capacitors hold the common-mode conductance at 1 GHz,
-* where the cascode output is almost lossless and the common-mode Rollett K would fall below 1.
-xcia inp mi cap_cmim w=11.5u l=11.5u ; 200 fF, tuned out by the input balun
-xcib inn mi cap_cmim w=11.5u l=11.5u
-xrlia inp mi gnd rppd w=0.5u l=7.6u b=0 ; 4 kohm, common-mode load at 1 GHz
-xrlib inn mi gnd rppd w=0.5u l=7.6u b=0
-xrim mi gnd gnd rppd w=23u l=0.5u b=0 ; 9 ohm at the kit's least length, near the 200 fF pair's reactance at 60 GHz
-
-xcoa outp mo cap_cmim w=8.1u l=8.1u ; 100 fF, tuned out by the output balun
-xcob outn mo cap_cmim w=8.1u l=8.1u
-xrloa outp mo gnd rppd w=0.5u l=2.7u b=0 ; 1.5 kohm, 7% of the differential load
-xrlob outn mo gnd rppd w=0.5u l=2.7u b=0
-xrom mo mc gnd rppd w=14.5u l=0.5u b=0 ; 14 ohm at the kit's least length, near the 100 fF pair's reactance at 60 GHz
-xcmc mc gnd cap_cmim w=52u l=52u ; 4 pF, blocks the collector DC from the midpoint resistor
-
 .ends rc_stage

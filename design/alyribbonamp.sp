@@ -13,6 +13,8 @@ xstage inp_stage inn_stage x1a x1b x2a x2b outp_stage outn_stage vbce vcb gcba g
 xbuses inp_stage inn_stage x1a x1b x2a x2b outp_stage outn_stage inp inn x1a_coil x1b_coil x2a_coil x2b_coil
 + outp outn stage_buses
 xcoils x1a_coil x2a_coil x1b_coil x2b_coil gnd ribbon_coils
+xdampin inp inn gnd damping_in
+xdampout outp outn gnd damping_out
 
 * CB decoupling return
 * Kept here, outside the drawn core, because extraction gives no inductance.

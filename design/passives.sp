@@ -40,6 +40,33 @@ loutp outp outp_far 16p             ; taps fed 12.5 um off their middle 6 pH and
 loutn outn outn_far 16p
 .ends stage_buses
 
+* COMMON-MODE DAMPING AT THE STAGE'S PORTS
+* Capacitors from each side to a midpoint, and the resistor on the midpoint, carry no differential
+* current. The resistors in parallel with the capacitors hold the common-mode conductance at 1 GHz,
+* where the cascode output is almost lossless and the common-mode Rollett K would fall below 1.
+* The stage's two ports of a pair lie 200 um apart, so each side reaches the network through about
+* 100 um of line, carried here as its estimated inductance.
+.subckt damping_in inp inn gnd
+lfa inp fa 90p                      ; 120 um of 6 um top metal
+lfb inn fb 90p
+xcia fa mi cap_cmim w=11.5u l=11.5u ; 200 fF, tuned out by the input balun
+xcib fb mi cap_cmim w=11.5u l=11.5u
+xrlia fa mi gnd rppd w=0.5u l=7.6u b=0 ; 4 kohm, common-mode load at 1 GHz
+xrlib fb mi gnd rppd w=0.5u l=7.6u b=0
+xrim mi gnd gnd rppd w=23u l=0.5u b=0 ; 9 ohm, near the 200 fF pair's reactance at 60 GHz
+.ends damping_in
+
+.subckt damping_out outp outn gnd
+lfa outp fa 80p                     ; 105 um of 4 um top metal
+lfb outn fb 80p
+xcoa fa mo cap_cmim w=8.1u l=8.1u   ; 100 fF, tuned out by the output balun
+xcob fb mo cap_cmim w=8.1u l=8.1u
+xrloa fa mo gnd rppd w=0.5u l=2.7u b=0 ; 1.5 kohm, 7% of the differential load
+xrlob fb mo gnd rppd w=0.5u l=2.7u b=0
+xrom mo mc gnd rppd w=14.5u l=0.5u b=0 ; 14 ohm, near the 100 fF pair's reactance at 60 GHz
+xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the midpoint resistor
+.ends damping_out
+
 * INPUT BALUN
 * Primary from rfin to ground, secondary split at the centre tap. The 2 nH primary steps the
 * 50 ohm source up to the high-Q capacitive input of the lower array.

@@ -54,7 +54,7 @@ CROSSING_BENCHES := dac_sweep bias_point cmp_trip sp cm trim
 RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.txt records/hold.txt \
 	records/trim_nominal.txt records/trim_rails.txt records/cmp_offset.txt \
 	records/drive_corners.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
-	records/trim_warm_stage.txt records/drive_crossing.txt \
+	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
 	$(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
@@ -80,11 +80,11 @@ records/hold.txt:
 	$(RECORD) $@ $(RECORDS_CONFIG) hold tt,ss_cold,ff_hot "" $(JOBS)
 
 records/trim_nominal.txt:
-	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "$(FIGURES_trim)" --samples 0 $(JOBS)
+	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "$(FIGURES_trim)" --samples 0 --schematic $(JOBS)
 
 # Iref far above and below the range: each search ends at a rail, prints trim_rail = 1 and its current
 records/trim_rails.txt:
-	$(RECORD) $@ $(CONFIG) trim ss_cold,ff_hot "code|trim_rail|iq_ma" --samples 0 --at iref_ma=0.3,2.0 $(JOBS)
+	$(RECORD) $@ $(CONFIG) trim ss_cold,ff_hot "code|trim_rail|iq_ma" --samples 0 --at iref_ma=0.3,2.0 --schematic $(JOBS)
 
 records/cmp_offset.txt:
 	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip tt,ff_hot "trip_err_mv|trip_err_lsb" --samples 20 $(JOBS)
@@ -108,6 +108,10 @@ records/trim_seeds_crossings.txt:
 # The stage's 32 CE emitters 0.5 K warmer than the replica, as the CB devices above them would make them
 records/trim_warm_stage.txt:
 	benches/warm_stage.sh $@
+
+# The stage's bus inductances as estimated, halved and doubled, at ff_hot
+records/bus_inductance.txt: layout
+	benches/bus_scale.sh $@ $(JOBS)
 
 # CROSSINGS
 # A pattern rule can't be phony, so FORCE reruns it each time

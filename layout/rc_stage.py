@@ -38,7 +38,6 @@ U_MID = COLUMN0 + (COLUMNS - 1) * PITCH / 2
 FEED = 6.0                        # x2 feed to the coil, over x1
 OUT_FEED = (-15.5, -9.5)          # output feed to the top edge, from the middle toward the centre line
 INPUT_FEED = 30.0                 # input feed from the lower edge to the input strap
-OUT_STUB = 4.0                    # output strap between the CB row and the damping network
 Y_VBCE = (0.0, 2.5)
 Y_BALLAST = 4.0
 BALLAST_LENGTH = 50.0
@@ -66,8 +65,6 @@ DECAP_PITCH = 16.6
 # The inner caps stand clear of the output feed, and the risers under it are left out.
 DECAP_GAP = (19.25, 5.85)
 GCB_PIN = 3.0
-INPUT_DAMPING_EDGE = 11.32        # outer edge of the input damping cap's plate
-OUTPUT_DAMPING_VIA = 12.5         # TopVia2 from the output strap down to the output damping network
 Y_TOP = Y_DECAP + DECAP + 0.6
 
 # Where the feed passes under the output strap, x2 drops to TopMetal1 and x1 to Metal5. x2's
@@ -280,14 +277,13 @@ def half(s, nets):
     strap = (Y_INPUT_CAP + 0.35, Y_INPUT_CAP + 6.65)
     taps = (input_cap_u(STAGE[0]) - 3.5, input_cap_u(STAGE[-1]) + 3.5)
     feed = (U_MID - INPUT_FEED / 2, U_MID + INPUT_FEED / 2)
-    box("TopMetal1", 0.95, strap[0], taps[1] - 0.35, strap[1])
+    box("TopMetal1", taps[0] + 0.35, strap[0], taps[1] - 0.35, strap[1])
     box("TopMetal2", feed[0], 0.0, feed[1], strap[1])
     vias(x(U_MID), sum(strap) / 2, 5, 14, 3)
     port(nets["in"], "TopMetal2", feed[0], 0.0, feed[1], 3.0)
     bus(f"{nets['in']} taps", "TopMetal1", taps[1] - taps[0], strap[1] - strap[0], "middle",
         offset=U_MID - sum(taps) / 2)
     bus(f"{nets['in']} feed", "TopMetal2", strap[0], INPUT_FEED, "no taps")
-    bus(f"{nets['in']} stub", "TopMetal1", U_MID - INPUT_DAMPING_EDGE, strap[1] - strap[0], "no taps")
 
     # SUBSTRATE TIE
     box("Activ", COLUMN0 - 3.0, Y_PTAP[0], U_END - 0.3, Y_PTAP[1])
@@ -356,18 +352,14 @@ def half(s, nets):
          ("TopMetal1", Y_X1[1] - Y_X1[0]), ("TopMetal2", Y_X2[1] - Y_X2[0]), "middle",
          offset=(Y_X2[0] + Y_X2[1] - Y_X1[0] - Y_X1[1]) / 2)
 
-    # The output strap runs from the damping network at the centre line to the outermost CB device,
-    # and its feed rises beside the coil feed to the top edge.
+    # output strap over the CB row, its feed rising beside the coil feed to the top edge
     feed = (U_MID + OUT_FEED[0], U_MID + OUT_FEED[1])
-    stub = (sum(Y_OUT) / 2 - OUT_STUB / 2, sum(Y_OUT) / 2 + OUT_STUB / 2)
-    box("TopMetal2", OUTPUT_DAMPING_VIA - 1.5, stub[0], x2_ends[0], stub[1])
     box("TopMetal2", x2_ends[0], Y_OUT[0], x2_ends[1], Y_OUT[1])
     box("TopMetal2", feed[0], Y_OUT[1], feed[1], Y_TOP)
     port(nets["out"], "TopMetal2", feed[0], Y_TOP - 3.0, feed[1], Y_TOP)
     bus(f"{nets['out']} taps", "TopMetal2", x2_ends[1] - x2_ends[0], Y_OUT[1] - Y_OUT[0], "middle",
         offset=sum(feed) / 2 - sum(x2_ends) / 2)
     bus(f"{nets['out']} feed", "TopMetal2", Y_TOP - Y_OUT[1], feed[1] - feed[0], "no taps")
-    bus(f"{nets['out']} stub", "TopMetal2", sum(feed) / 2 - OUTPUT_DAMPING_VIA, OUT_STUB, "no taps")
 
     # COIL FEED
     # x1 on TopMetal1 under x2 on TopMetal2, from the middle of the row up between the CB devices
@@ -433,23 +425,6 @@ label("gnd", "TopMetal1", 0.0, sum(Y_GND_TOP) / 2)
 pin("rep", "Metal3", -5.0, Y_REP[0], 5.0, Y_REP[1])
 
 # CENTRE CHANNEL
-# input common-mode damping, one bottom plate (mi) for both caps
-for sign in (-1, 1):
-    capacitor(-12.4 if sign < 0 else 0.9, 44.0, 11.5)
-    rect("TopMetal1", sign * 0.98, 44.08, sign * INPUT_DAMPING_EDGE, Y_INPUT_CAP + 6.65)
-    rect("TopMetal1", sign * 17.1, 33.0, sign * 19.0, Y_INPUT_CAP + 6.65)
-    resistor(-15.5 if sign < 0 else 15.0, 34.0, 0.5, 7.6)
-    stack(sign * 18.05, 33.6, 0, 5)
-    rect("Metal1", sign * 18.5, 33.3, sign * 15.02, 33.87)
-    stack(sign * 15.25, 41.88, 0, 4, nx=1, ny=1)
-resistor(-11.5, 38.0, 23.0, 0.5)
-for u in (-9.0, -5.0, 5.0, 9.0):
-    stack(u, 38.78, 0, 4, nx=1, ny=1)
-rect("Metal5", -15.7, 38.4, 15.7, 44.0)
-rect("Metal5", -0.3, 43.4, 0.3, 56.1)
-stack(0.0, 37.72, 0, 2, nx=2, ny=1)
-rect("Metal3", -2.0, 37.3, 2.0, Y_CE + 0.7)
-
 # CB base feed from vcb
 for sign in (-1, 1):
     resistor(-27.0 if sign < 0 else 25.0, 83.0, 2.0, 1.5)
@@ -460,34 +435,11 @@ for sign in (-1, 1):
 rect("Metal1", -26.98, 84.63, 26.98, 84.93)
 pin("vcb", "Metal1", -5.0, 84.63, 5.0, 84.93)
 
-# output common-mode damping and its 4 pF block to gnd
-for sign in (-1, 1):
-    capacitor(-8.7 if sign < 0 else 0.6, 92.0, 8.1)
-    rect("TopMetal1", sign * 0.95, 92.35, sign * 14.0, 99.75)
-    rect("TopMetal1", sign * 11.05, 99.75, sign * 14.0, 106.93)
-    for y in (-0.98, 0.98):
-        vias(sign * OUTPUT_DAMPING_VIA, sum(Y_OUT) / 2 + y, 5)
-    resistor(-12.25 if sign < 0 else 11.75, 103.0, 0.5, 2.7)
-    stack(sign * 12.0, 102.72, 0, 4, nx=1, ny=1)
-    rect("Metal5", sign * 12.45, 100.5, sign * 8.5, 102.95)
-    stack(sign * 12.0, 105.98, 0, 5, nx=1, ny=1)
-resistor(-7.25, 103.0, 14.5, 0.5)
-for u in (-4.5, 4.5):
-    stack(u, 102.72, 0, 4, nx=1, ny=1)
-for u in (-5.5, 5.5):
-    stack(u, 103.78, 0, 5, nx=1, ny=1)
-rect("Metal5", -7.0, 100.5, 7.0, 102.95)
-rect("TopMetal1", -7.0, 102.96, 7.0, 109.6)
-capacitor(-26.0, 109.0, 52.0)
-rect("Metal4", -2.0, Y_GND[0], 2.0, 108.95)
-vias(0.0, 108.65, 3, 3, 1)
-
 # BUS REPORT
 print("RF buses: partial self-inductance 0.2 l [ln(2l/(w+t)) + 0.5] nH (l in mm, t the metal's thickness),")
 print("and the share that taps spread evenly along the bus see: a third fed from one end, a twelfth from")
 print("the middle or both ends, all of it on a feed without taps. A feed that lands a from the middle adds")
-print("(a/l)^2. A stub runs from the foot of its feed to the damping network. The emitter strap is tied down")
-print("along its pin.")
+print("(a/l)^2. The emitter strap is tied down along its pin.")
 print(f"{'bus':22} {'metal':10} {'length um':>9} {'width um':>8} {'fed':>18} {'L pH':>7} {'eff pH':>7}")
 for name, metal, length, width, fed, share in buses:
     self = inductance_ph(length, width, THICKNESS[metal])

@@ -13,13 +13,13 @@ all running upward from vbce.
 
 Every RF port of a half is fed at the middle of that half, over the middle of its CE row, and lies on
 top metal at the top or bottom edge of the cell, so that a balun or a coil can land on it with no lead.
-The damping networks stay at the centre line, and each strap runs on from its feed to them. The top
-edge of a half is the top of its decoupling caps. Only the 4 pF block at the centre line reaches
-higher.
+Every input and output strap ends at its last tap. The common-mode damping networks of the ports are
+not drawn in this cell. They sit in the lumped passives (damping_in and damping_out in
+`design/passives.sp`), together with an estimate of the line that reaches them. The top edge of the
+cell is the top of the decoupling caps.
 
 - The input strap (TopMetal1, on the plates of the 16 input caps) is fed at its middle by a 30 um
   TopMetal2 feed that runs down over the ballast array to the lower edge, where the input port is.
-  Toward the centre line the strap runs on to the input damping cap.
 - The ten CB devices of a half sit over the middle of the CE row (columns 9 to 13 and 16 to 20), five
   each side of the coil feed. Their TopMetal2 x2 bus (76 um) lies over the TopMetal1 x1 bus.
 - x1 and x2 leave the row at its middle as a stacked pair and run up between the CB devices and the
@@ -27,8 +27,9 @@ higher.
   strap, x2 drops to TopMetal1 and x1 to Metal5, side by side.
 - The output strap (TopMetal2, 5 um) spans the CB row. Its 6 um feed leaves it 12.5 um from the
   middle, on the side of the centre line, and rises to the output port at the top edge beside the
-  x1/x2 ports. Toward the centre line the strap narrows to 4 um and runs on to the output damping
-  network. That side was chosen because it shortens this stub by 25 um.
+  x1/x2 ports. That side was chosen to shorten the stub that once ran on to a damping network at the
+  centre line. The feed stays there, because moving it would move the inner decoupling caps and the
+  output port.
 - The eight 385 fF decoupling caps of a half sit above the output strap, four each side of the
   feeds. The inner group starts 19.25 um from the coil feed's centre line to stand clear of the
   output feed, and the outer group 5.85 um. Base risers climb on Metal2 at the CB cell edges and reach
@@ -66,24 +67,22 @@ same.
 |---|---|---|---|---|---|---|
 | inp taps | TopMetal1 | 187.9 | 6.3 | middle | 162.1 | 13.5 |
 | inp feed | TopMetal2 | 57.4 | 30.0 | no taps | 20.0 | 20.0 |
-| inp stub | TopMetal1 | 119.2 | 6.3 | no taps | 91.9 | 91.9 |
 | x1a | TopMetal1 | 182.9 | 4.0 | middle | 168.6 | 14.1 |
 | x2a | TopMetal2 | 75.7 | 7.6 | middle | 47.8 | 4.0 |
 | x1a feed | TopMetal1 | 39.2 | 6.7 | no taps | 21.2 | 21.2 |
 | x2a feed | TopMetal2 | 36.0 | 6.0 | no taps | 18.6 | 18.6 |
 | outp taps | TopMetal2 | 75.7 | 5.0 | 12.5 um off middle | 52.1 | 5.8 |
 | outp feed | TopMetal2 | 23.3 | 6.0 | no taps | 10.0 | 10.0 |
-| outp stub | TopMetal2 | 105.5 | 4.0 | no taps | 82.4 | 82.4 |
 | gcba strap | Metal5 | 163.9 | 17.2 | both ends | 112.1 | 9.3 |
 | emitter strap (both halves) | TopMetal1 | 461.4 | 5.0 | along its pin | 496.6 | |
 
-A stub runs from the foot of its feed, on the strap, to the damping network, so the feed and the
-stub together make the path from the port to the damping cap. The stub shares its first part with
-the strap's taps, but the common-mode current that the damping network takes passes no tap and
-sees the whole stub. The output stub is 5 um wide for its last 25 um, where it is the taps strap.
-In the lumped model each stub sits in series between the strap's feed point and its damping
-network. Note that 91.9 pH with the 200 fF input damping caps is resonant near 37 GHz, and 82.4 pH
-with the 100 fF output caps near 55 GHz, both inside the 1 to 60 GHz range of the stability rows.
+The line from each port to its damping network lies outside the cell, and its inductance is
+carried in `design/passives.sp`. In this drawing inp and inn lie 261 um apart, centre to centre, and
+outp and outn 236 um apart.
+
+Taking the damping networks out shortens no bus in the table. It empties the centre channel below
+the CB base feed resistors, and closing the channel would shorten only the emitter strap and the
+vbce rail. We kept the channel, because closing it would move every port of the cell.
 
 For the stacked x1/x2 pair the mutual inductance is taken for filaments at the centre distance of
 the two metals (5.3 um in the kit's typical stack), and the loop value is L1 + L2 - 2M for equal and
@@ -98,39 +97,49 @@ The feed is counted as TopMetal1 under TopMetal2 over its whole length, although
 for 24 um of it. Note that the middle feed does not lower the sum seen by the interstage coil. Here
 x1 alone (14.1 pH) plus x2 alone (4.0 pH), less twice the mutual over the CB row (2 x 3.0 pH), plus
 the feed loop (12.1 pH) and the 3.2 um by which x1's feed is longer (2.4 pH) give about 27 pH, against
-29 pH in the previous drawing. The pair cannot be shortened further without moving the decoupling
-caps, whose top edge sets the port's place. The caps stay over the CB row to hold the CB bases at low
-impedance.
+29 pH in the drawing that fed every port from the centre line. The pair cannot be shortened further
+without moving the decoupling caps, whose top edge sets the port's place. The caps stay over the CB
+row to hold the CB bases at low impedance.
 
 From port to taps the input now sees about 34 pH (feed and middle-fed taps) and the output about
-16 pH, against 72 pH and 76 pH in the previous drawing, where both were fed from the centre line.
+16 pH, against 72 pH and 76 pH when both were fed from the centre line.
 
 ## Extracted capacitance
 From `build/extracted/rc_stage.spice` (Magic, capacitance only), for half a. Half b is the same.
-The last column is the previous drawing, with the input and output ports at the centre line.
+The last column is the previous drawing, whose straps ran on to the damping networks at the centre
+line.
 
 | net | total (fF) | to gnd | to x1 | to x2 | to the output | to the CB base | to gcb | to rep | previous drawing, total |
 |---|---|---|---|---|---|---|---|---|---|
-| x1a | 60.2 | 39.9 | | 10.7 | 0.44 | 2.3 | 1.04 | 5.5 | 63.0 |
-| x2a | 35.4 | 10.3 | 10.7 | | 6.95 | 6.9 | 0.13 | 0.38 | 36.6 |
-| outp | 36.3 | 22.8 | 0.44 | 6.95 | | 2.6 | 0.59 | | 37.0 |
-| b2a (CB bases) | 60.4 | 38.2 | 2.3 | 6.9 | 2.6 | | 10.2 | | 68.1 |
-| gcba | 44.2 | 32.2 | 1.04 | 0.13 | 0.59 | 10.2 | | | 47.8 |
+| inp | 55.0 | 34.6 | | | | | | | 67.6 |
+| x1a | 60.2 | 39.9 | | 10.7 | 0.44 | 2.3 | 1.04 | 5.5 | 60.2 |
+| x2a | 35.4 | 10.3 | 10.7 | | 6.95 | 6.9 | 0.13 | 0.38 | 35.4 |
+| outp | 25.1 | 14.9 | 0.44 | 6.95 | | 2.37 | 0.49 | | 36.3 |
+| b2a (CB bases) | 60.2 | 38.2 | 2.3 | 6.9 | 2.37 | | 10.2 | | 60.4 |
+| gcba | 44.1 | 32.2 | 1.04 | 0.13 | 0.49 | 10.2 | | | 44.2 |
 
-The output also has 1.7 fF to mo, 0.63 fF to mc and 0.59 fF to outn. The input carries 67.6 fF of
-wiring capacitance (55.4 fF before), 43.1 fF of it to gnd, 2.2 fF to mi, 1.4 fF to inn and about
-1.2 fF to each CE base beside its own input cap. The 12 fF added is the input feed over the ballast
-array. mi has 18.0 fF (18.0 fF before) and mo 15.6 fF (15.9 fF). Nothing couples gcba to gcbb, or b2a to b2b, in the
-extracted netlist. Output to x2 is 0.3 fF above the previous drawing, because the output feed runs
-beside x2's feed for 23 um.
+The input's remaining 20.4 fF is 19.2 fF to the CE bases under and beside the input caps and 1.2 fF
+to the ballast array under the feed. The input lost 8.5 fF to gnd and its 2.2 fF to mi and 1.4 fF to
+inn with the stub. The output lost 7.9 fF to gnd and its couplings to mo, mc and outn. Nothing
+couples one half to the other in the extracted netlist.
 
 ## Gain of the extracted stage
-`signoff run signoff/rc_stage.toml -j 3` on this drawing gave S21 at 28 GHz of 9.39 dB at tt,
-8.17 dB at ss_hot, 9.97 dB at ss_cold, 10.72 dB at ff_cold and 8.68 dB at ff_hot, with S11 of -3.8 dB
-at tt and a differential K of at least 4.47. The previous drawing gave 9.91, 8.64, 10.46, 11.31 and
-9.26 dB on the same bench. Both runs carry the previous drawing's bus estimates in the passives
-(72 pH input, 76 pH output, 39 pH on x1 and 26 pH on x2), so neither includes the shorter feeds
-given above. The common-mode K and the drive bench have not been run on this drawing.
+`signoff run signoff/rc_stage.toml -j 3` on this drawing gave these figures from the sp bench.
+
+| corner | S21 at 28 GHz (dB) | S11 at 28 GHz (dB) | least K, 1 to 60 GHz |
+|---|---|---|---|
+| tt | 16.85 | -11.2 | 8.20 |
+| ss_hot | 12.46 | -10.1 | 10.76 |
+| ss_cold | 14.78 | -9.7 | 9.52 |
+| ff_cold | 19.26 | -13.5 | 6.02 |
+| ff_hot | 16.94 | -14.9 | 7.36 |
+
+The run carries the present bus estimates in the passives (34 pH input, 16 pH output, 35 pH on x1
+and 23 pH on x2) and the damping networks with their 90 pH and 80 pH lines. The previous drawing
+gave 9.39 dB at tt and -3.8 dB of S11, with the damping inside the cell and the older bus estimates
+(72 pH input, 76 pH output, 39 pH on x1 and 26 pH on x2). The two runs differ in both respects,
+and the share of each has not been separated. The common-mode K and the drive bench have not been
+run on this drawing.
 
 Earlier figures, taken before the buses were carried in the passives, are not comparable. On that
 bench the previous drawing gave 17.9 dB at tt, and the first drawing's stage, run by hand in the
@@ -138,7 +147,9 @@ drive bench at tt, gave an OP1dB of 5.55 dBm against the specification's 6 dBm.
 
 ## Failures met on the way
 Each failure below was met on the way to a clean DRC and an LVS match, and each fix is in the script
-or the schematic.
+or the schematic. The damping resistors, the damping caps' top plates and the short from rep to gnd
+concern the damping networks that were once drawn at the centre line. The drawing without them
+passed DRC and LVS at its first run.
 
 ### Damping resistors below the least rppd length
 The common-mode damping resistors xrim (w 20 um, l 0.4 um) and xrom (w 10 um, l 0.26 um) were
@@ -200,7 +211,7 @@ from 2.2 on the schematic to 0.28 at 60 GHz. The decoupling row then moved about
 output strap, with the base risers climbing on Metal2 and reaching TopMetal1 only above it, and the
 x2 stacks reaching TopMetal2 below the CB row, 7.7 um from the output strap. The coupling became
 2.4 fF to the base and 9.4 fF to x2, and the common-mode K 1.63 at tt, 1.55 at ff_hot, 1.82 at
-ss_cold and 2.40 at ss_hot. The present drawing keeps the same order (2.8 fF to the base and 6.6 fF
+ss_cold and 2.40 at ss_hot. The present drawing keeps the same order (2.4 fF to the base and 7.0 fF
 to x2).
 
 On the first drawing the common-mode K was still 0.33 at ff_cold (1.95 on the schematic). Taking

@@ -44,11 +44,11 @@ loutn outn outn_far 16p
 * Capacitors from each side to a midpoint, and the resistor on the midpoint, carry no differential
 * current. The resistors in parallel with the capacitors hold the common-mode conductance at 1 GHz,
 * where the cascode output is almost lossless and the common-mode Rollett K would fall below 1.
-* The stage's two ports of a pair lie 200 um apart, so each side reaches the network through about
-* 100 um of line, carried here as its estimated inductance.
+* The stage's two ports of a pair lie 261 um (input) and 236 um (output) apart, so each side reaches
+* the network through half that length of line, carried here as its estimated inductance.
 .subckt damping_in inp inn gnd
-lfa inp fa 90p                      ; 120 um of 6 um top metal
-lfb inn fb 90p
+lfa inp fa 100p                     ; 130 um of 6.3 um TopMetal1
+lfb inn fb 100p
 xcia fa mi cap_cmim w=11.5u l=11.5u ; 200 fF, tuned out by the input balun
 xcib fb mi cap_cmim w=11.5u l=11.5u
 xrlia fa mi gnd rppd w=0.5u l=7.6u b=0 ; 4 kohm, common-mode load at 1 GHz
@@ -57,8 +57,8 @@ xrim mi gnd gnd rppd w=23u l=0.5u b=0 ; 9 ohm, near the 200 fF pair's reactance 
 .ends damping_in
 
 .subckt damping_out outp outn gnd
-lfa outp fa 80p                     ; 105 um of 4 um top metal
-lfb outn fb 80p
+lfa outp fa 95p                     ; 118 um of 4 um TopMetal2
+lfb outn fb 95p
 xcoa fa mo cap_cmim w=8.1u l=8.1u   ; 100 fF, tuned out by the output balun
 xcob fb mo cap_cmim w=8.1u l=8.1u
 xrloa fa mo gnd rppd w=0.5u l=2.7u b=0 ; 1.5 kohm, 7% of the differential load

@@ -11,19 +11,12 @@ xdut rfin rfout vccpa vcc vdd 0 d4 d3 d2 d1 d0 iref cmp alyribbonamp
 
 .control
 
-
-* BEFORE TRIM
-* Mid code, idle current from a transient: the emitters warm up over a few ns.
-op
-let vhigh = v(vdd)
-alter vd4 dc = $&vhigh
-tran 0.1n 100n
-meas tran iq_pre avg vccpa#branch from=80n to=100n
-let iq_pre_ma = -1000*iq_pre
-echo "iq_pre_ma = $&iq_pre_ma"
-
 * SEARCH
+* An operating point after a transient crashed ngspice 45 with a heap fault in one run of six at the
+* crossings, so the only transient comes last. The current before trim is read at the search's own
+* operating point at mid code, which holds the emitters' self-heating at its steady state.
 .include benches/trim_search.inc
+echo "iq_pre_ma = $trim_iq_mid"
 
 * AFTER TRIM
 * The replica's cascode collectors are saved for the stage-to-replica ratio, which is near 4/3 (32

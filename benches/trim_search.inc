@@ -35,6 +35,8 @@ let trim_tmp = floor(1e4*v(xdut.xcore.xsense.sense))
 set trim_probe_hi = "$&trim_tmp"
 let trim_tmp = 1e5*(1e4*v(xdut.xcore.xsense.sense) - floor(1e4*v(xdut.xcore.xsense.sense)))
 set trim_probe_lo = "$&trim_tmp"
+let trim_tmp = -1000*vccpa#branch
+set trim_iq_mid = "$&trim_tmp"
 setplot const
 let trim_probe_before = 1e-4*$trim_probe_hi + 1e-9*$trim_probe_lo
 setplot $trim_plot

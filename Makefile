@@ -8,10 +8,11 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 all: sp drive
 
-sp:
+# The configuration runs the extracted stage, so both need its drawing
+sp: layout
 	$(SIM) sp --corner $(CORNER)
 
-drive:
+drive: layout
 	$(SIM) drive --corner $(CORNER)
 
 # The PNG files in doc/ are made here from the runs above
@@ -68,16 +69,16 @@ FIGURES_drive := gain_ac_db|op1db_dbm|pae_peak_pct|pae_total_pct|ampm_deg|vce_pe
 records: $(RECORD_FILES)
 
 records/dac_sweep.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) dac_sweep $(ALL_CORNERS) "$(FIGURES_dac_sweep)" $(JOBS)
+	$(RECORD) $@ $(RECORDS_CONFIG) dac_sweep $(ALL_CORNERS) "$(FIGURES_dac_sweep)" --schematic $(JOBS)
 
 records/cmp_trip.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) "$(FIGURES_cmp_trip)" $(JOBS)
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) "$(FIGURES_cmp_trip)" --schematic $(JOBS)
 
 records/bias_point.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) bias_point $(ALL_CORNERS) "" $(JOBS)
+	$(RECORD) $@ $(RECORDS_CONFIG) bias_point $(ALL_CORNERS) "" --schematic $(JOBS)
 
 records/hold.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) hold tt,ss_cold,ff_hot "" $(JOBS)
+	$(RECORD) $@ $(RECORDS_CONFIG) hold tt,ss_cold,ff_hot "" --schematic $(JOBS)
 
 records/trim_nominal.txt:
 	$(RECORD) $@ $(CONFIG) trim $(ALL_CORNERS) "$(FIGURES_trim)" --samples 0 --schematic $(JOBS)
@@ -87,10 +88,10 @@ records/trim_rails.txt:
 	$(RECORD) $@ $(CONFIG) trim ss_cold,ff_hot "code|trim_rail|iq_ma" --samples 0 --at iref_ma=0.3,2.0 --schematic $(JOBS)
 
 records/cmp_offset.txt:
-	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip tt,ff_hot "trip_err_mv|trip_err_lsb" --samples 20 $(JOBS)
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip tt,ff_hot "trip_err_mv|trip_err_lsb" --samples 20 --schematic $(JOBS)
 
-records/drive_corners.txt:
-	$(RECORD) $@ $(CONFIG) drive ss_hot,ss_cold,ff_hot "$(FIGURES_drive)" $(JOBS)
+records/drive_corners.txt: layout
+	$(RECORD) $@ $(CONFIG) drive $(ALL_CORNERS) "$(FIGURES_drive)" $(JOBS)
 
 records/ballast.txt:
 	benches/ballast.sh $@
@@ -115,10 +116,10 @@ records/bus_inductance.txt: layout
 
 # CROSSINGS
 # A pattern rule can't be phony, so FORCE reruns it each time
-records/crossings_%.txt: FORCE
-	$(RECORD) $@ $(RECORDS_CONFIG) $* $(CROSSINGS) "$(FIGURES_$*)" --samples 0 $(JOBS)
+records/crossings_%.txt: FORCE layout
+	$(RECORD) $@ $(RECORDS_CONFIG) $* $(CROSSINGS) "$(FIGURES_$*)" --samples 0 $(if $(filter sp cm,$*),,--schematic) $(JOBS)
 
-records/drive_crossing.txt:
+records/drive_crossing.txt: layout
 	$(RECORD) $@ $(RECORDS_CONFIG) drive ff_hot_low "$(FIGURES_drive)" $(JOBS)
 
 crossings: $(CROSSING_BENCHES:%=records/crossings_%.txt) records/drive_crossing.txt

@@ -15,7 +15,8 @@ trap 'rm -rf "$work"' EXIT
   echo "# rc_stage and bias_dac alike (l=$design is the design); schematic netlists"
   for length in $(python3 -c "print(*(f'{$value * share:g}u' for share in (0.5, 1, 1.5)))"); do
     copy="$work/ballast_$length"
-    benches/variant.sh "$copy" "s/( vbce gnd rppd w=0\.5u) l=[0-9.]+u/\1 l=$length/" cells/rc_stage.sp cells/bias_dac.sp \
+    same=0; [ "$length" = "$design" ] && same=1
+    VARIANT_SAME=$same benches/variant.sh "$copy" "s/( vbce gnd rppd w=0\.5u) l=[0-9.]+u/\1 l=$length/" cells/rc_stage.sp cells/bias_dac.sp \
       || { echo "error: no copy with l=$length"; continue; }
     echo "## ballast rppd w=0.5u l=$length"
     (cd "$copy" && signoff sim signoff/alyribbonamp.toml trim --schematic --corner ss_hot,ss_cold --samples 0 2>&1 | grep -v "^Not a sign-off")

@@ -29,9 +29,16 @@ if share != 1 and body == text[start:end]:
     sys.exit("no inductor scaled")
 open(path, "w").write(text[:start] + body + text[end:])
 PY
+    # the three copies run at once, one core each
+    (cd "$copy" && signoff sim signoff/alyribbonamp.toml drive --corner ff_hot "$@" > "$work/log_$share" 2>&1) &
+  done
+  wait
+  for share in 0.5 1 2; do
+    copy="$work/buses_$share"
     echo "## bus inductance x $share"
-    (cd "$copy" && signoff sim signoff/alyribbonamp.toml drive --corner ff_hot "$@" 2>&1 | grep -v "^Not a sign-off")
+    grep -v "^Not a sign-off" "$work/log_$share" 2>/dev/null || echo "error: no run log for $share"
     for log in "$copy"/build/signoff/alyribbonamp.sim.drive/spec/drive/*/post.log; do
+      [ -f "$log" ] || { echo "error: no drive figures for $share"; continue; }
       echo "$(basename "$(dirname "$log")"): $(cat "$(dirname "$log")/run.log" "$log" | grep -E "^($figures) = " | tr '\n' ' ')"
     done
   done

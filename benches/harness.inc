@@ -1,3 +1,9 @@
+* SOLVER
+* A 1 Tohm shunt from every node to ground (1 pA at 1 V). Without it, one operating point of the trim
+* search in the common-mode bench at ff_hot failed in gmin and source stepping and in the transient
+* operating point, and every later analysis of the run failed after it.
+.option rshunt=1e12
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vcc vcc 0 {vcc}

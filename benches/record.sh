@@ -10,7 +10,7 @@ runs="build/signoff/$(basename "$config" .toml).sim.$bench/spec/$bench"
 {
   echo "# made by: make $record, which runs: signoff sim $config $bench --corner $corners $*"
   case "$config $*" in
-    *--schematic*|benches/records.toml*) echo "# schematic netlists; the lines below are the command's own output" ;;
+    *--schematic*) echo "# schematic netlists; the lines below are the command's own output" ;;
     *) echo "# rc_stage extracted (capacitance only), the other blocks schematic; the lines below are the command's own output" ;;
   esac
   signoff sim "$config" "$bench" --corner "$corners" "$@" 2>&1

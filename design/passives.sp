@@ -2,10 +2,12 @@
 * Lb is wound from x2b back to x1b, so with a positive K the differential current aids in both
 * coils (L_dm = L(1+k)) and the common-mode current cancels (L_cm = L(1-k)).
 * Each side has Q 12 at 28 GHz, split into a DC part and a skin-effect branch whose resistance rises
-* above 20 GHz. The stage's x1 and x2 buses add 29 pH to each side (stage_buses), so each coil is 61 pH
-* of L_dm and the side's total stays at 90 pH. The loss of the whole side, bus included, sits here.
+* above 20 GHz. Each coil is 73.5 pH of L_dm, and the stage's x1 and x2 buses (stage_buses) add a
+* 27 pH loop, so a side has about 100 pH. The coils were retuned against the extracted stage and the
+* 200 fF that the damping capacitors put on each x1 in the differential mode. The loss of the whole
+* side, bus included, sits here.
 .subckt ribbon_coils x1a x2a x1b x2b gnd
-la x1a sa1 52.5p                    ; omega L_dm I_peak near 0.19 V at 12 mA
+la x1a sa1 52.5p                    ; omega L_dm I_peak near 0.16 V at 12 mA
 ra sa1 sa2 0.375                    ; DC part, 40% of the loss at 28 GHz
 rsa sa2 x2a 0.849                   ; skin effect, 0.563 ohm at 28 GHz
 lsa sa2 x2a 6.75p                   ; skin-effect corner at 20 GHz
@@ -17,10 +19,15 @@ kab la lb 0.4                       ; coupling of a base line laid beside the co
 
 * COMMON-MODE DAMPING
 * Without it the extracted stage's common-mode K fell to 0.2 at ff_cold near 54 GHz. The midpoint
-* carries no differential current, so the resistor damps the common mode alone.
-xcda x1a mdamp cap_cmim w=8.1u l=8.1u ; 100 fF
-xcdb x1b mdamp cap_cmim w=8.1u l=8.1u
-xrdamp mdamp gnd gnd rppd w=10u l=0.5u b=0 ; 20 ohm
+* carries no differential current, so the resistor damps the common mode alone. The differential mode
+* still sees each capacitor to the virtual ground at the midpoint, and it costs 1.3 to 2.1 dB of gain
+* against 100 fF; at 100 fF the common-mode K falls below 1 at ff_cold. The even harmonics of the
+* collector current are common mode, so the midpoint resistor is also their load at x1: 2 ohm gave
+* 0.1 to 0.5 dB more output P1dB than 8 ohm in short drive runs at tt and ss_hot, with the
+* common-mode K still above 1.6.
+xcda x1a mdamp cap_cmim w=11.5u l=11.5u ; 200 fF
+xcdb x1b mdamp cap_cmim w=11.5u l=11.5u
+xrdamp mdamp gnd gnd rppd w=100u l=0.5u b=0 ; 2 ohm, a low load for the second harmonic
 .ends ribbon_coils
 
 * BUSES OF THE DRAWN STAGE
@@ -49,11 +56,11 @@ loutn outn outn_far 16p
 .subckt damping_in inp inn gnd
 lfa inp fa 100p                     ; 130 um of 6.3 um TopMetal1
 lfb inn fb 100p
-xcia fa mi cap_cmim w=11.5u l=11.5u ; 200 fF, tuned out by the input balun
-xcib fb mi cap_cmim w=11.5u l=11.5u
+xcia fa mi cap_cmim w=8.1u l=8.1u   ; 100 fF, tuned out by the input balun
+xcib fb mi cap_cmim w=8.1u l=8.1u
 xrlia fa mi gnd rppd w=0.5u l=7.6u b=0 ; 4 kohm, common-mode load at 1 GHz
 xrlib fb mi gnd rppd w=0.5u l=7.6u b=0
-xrim mi gnd gnd rppd w=23u l=0.5u b=0 ; 9 ohm, near the 200 fF pair's reactance at 60 GHz
+xrim mi gnd gnd rppd w=10u l=0.5u b=0 ; 20 ohm, of the order of the pair's 13 ohm at 60 GHz
 .ends damping_in
 
 .subckt damping_out outp outn gnd
@@ -73,9 +80,9 @@ xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the mid
 .subckt balun_in rfin gnd inp inn ct
 lp rfin p1 2.0n
 rp p1 gnd 29.3                      ; Q 12 at 28 GHz
-ls1 inp s1 185p                     ; 200 pH with the stage's 72 pH input strap
-rs1 s1 ct 2.93                      ; Q 12 at 28 GHz, strap included
-ls2 s2 inn 185p
+ls1 inp s1 166p                     ; 200 pH with the stage's 34 pH input bus
+rs1 s1 ct 2.93                      ; Q 12 at 28 GHz, bus included
+ls2 s2 inn 166p
 rs2 ct s2 2.93
 k1 lp ls1 0.75
 k2 lp ls2 0.75
@@ -84,15 +91,16 @@ xcp rfin gnd cap_cmim w=2.1u l=2.1u ; 7 fF trim of the input match
 .ends balun_in
 
 * OUTPUT BALUN
-* Primary split at the centre tap, which carries the stage supply. With k 0.8 and the
-* collector-side capacitance it presents about 26 + j71 ohm differential, which with the stage's
-* own output capacitance is a 200 ohm load line. The lower devices compress at a fixed base drive,
-* so the output power at 1 dB compression follows the gain from their junctions to this load.
-* A higher load line gains little more, because the balun loss and the upper devices' Vce
-* (down to about 0.4 V at 1 dB compression with vcc at 1.9 V) then take the increase.
+* Primary split at the centre tap, which carries the stage supply. On the schematic, with k 0.8
+* and the collector-side capacitance, it presented about 26 + j71 ohm differential, which with the
+* stage's own output capacitance was a 200 ohm load line; that figure was not derived again on the
+* extracted stage. The lower devices compress at a fixed base drive, so the output power at 1 dB
+* compression follows the gain from their junctions to this load. A higher load line gained little
+* more on the schematic, because the balun loss and the upper devices' Vce (down to about 0.4 V at
+* 1 dB compression with vcc at 1.9 V) then took the increase.
 .subckt balun_out outp outn rfout gnd ct
-lo1 outp o1 85p                     ; 108 pH with the stage's 76 pH output feed, which is not coupled
-ro1 o1 ct 1.58                      ; Q 12 at 28 GHz, feed included, carries half the collector DC
+lo1 outp o1 85p                     ; 101 pH with the stage's 16 pH output bus, which is not coupled
+ro1 o1 ct 1.58                      ; Q 11 at 28 GHz, bus included, carries half the collector DC
 lo2 o2 outn 85p
 ro2 ct o2 1.58
 lsec rfout s1 62p                   ; fewer secondary turns raise the load line to 200 ohm

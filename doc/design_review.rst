@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each row below is a failing case they showed, what was changed, and the test or run that covers
-it. Results name the run that made them. All figures are from the schematic (no block is drawn
-yet) unless a row says otherwise.
+it. Results name the run that made them. rc_stage is drawn, and the RF figures (S-parameters,
+drive) are from the extracted stage (capacitance only) with the bus inductances carried in the
+lumped passives. The DC figures (operating points, trim, comparator) are from the schematic
+netlists, since a capacitance-only extraction moves no operating point.
 
 First review
 ------------
@@ -24,30 +26,33 @@ First review
      - serious
      - 16 separate Nx 1 CE devices a half, a replica of 16 at the same density, every one with its
        own base ballast (DC degeneration near 3).
-     - Trim bench, 20 fixed seeds at tt and at ss_cold (``records/trim_seeds.txt``): Iq after
-       trim 13.45-14.97 mA at tt and 13.72-15.05 mA at ss_cold, stage-to-replica ratio sigma 2.2% and
-       2.1% of its mean. The iq_trim row in CI (20 seeds at every corner) holds at 12.98-15.05 mA.
-       Note that the ballast was later cut to 26 kohm (DC degeneration about 1.4) for the class-AB
-       rise (R5), which doubles this term against the plan.
+     - Trim bench, 200 fixed seeds at ss_hot, ss_cold, ff_cold and ff_hot
+       (``records/trim_seeds.txt``): every one of the 800 samples holds (12.96-15.08 mA), and the
+       stage-to-replica ratio's sigma is 1.42% (ss_hot) to 2.18% (ff_cold) of its mean. The ballast
+       was later cut to 26 kohm (DC degeneration about 1.4) for the class-AB rise (R5), which doubles
+       this term against the plan. The replica (24 emitters) now lies in rc_stage's CE rows (T5).
    * - R2
      - The Iq error budget summed to 8.5% before the area term.
      - serious
      - Budget rebuilt on the kit's numbers (7.3% worst plus root sum).
-     - Still open on paper. With the degeneration near 1.4 the area term alone is about 6.6% (3
-       sigma, from the seed runs above), so the budget no longer closes by hand. The 100 fixed samples
-       of the iq_trim row all hold, with 0.1 mA to spare at ff_cold.
+     - Rebuilt from the measured terms in the third review (T5 row). The measured spread closes at
+       every corner and crossing; with the stage 0.5 K warmer than the replica added, ff_cold's mean +
+       3 sigma reaches about 15.18 mA against 15.12 mA, so the budget is listed as open in
+       ``signoff/pending``.
    * - R3
      - PMOS DAC sources on a 1.08 V vdd leave saturation at high codes at ss_cold, so the search
        ends at 31 at a low bias.
      - serious
      - The DAC current is folded through an sg13_hv PMOS mirror on vcc into the ballasted diode.
        In the design the DAC's NMOS sources also sit on vcc (vdd only switches their gates). A
-       search that ends at a rail prints an error and no figure.
-     - DAC sweep at every corner (``records/dac_sweep.txt``): monotonic, DNL at most 0.012 LSB,
-       least saturation margin 0.13 V (ff_hot) in the DAC and 0.21 V (ss_cold) in the fold. Codes 0 and
-       31 give 7.7-9.95 mA and 16.8-21.7 mA of stage current, so 14 mA is inside the range at every
+       search that ends at a rail prints ``trim_rail = 1`` and the current that the part would have
+       at that code (T1).
+     - DAC sweep at every corner (``records/dac_sweep.txt``): monotonic, DNL at most 0.015 LSB,
+       least saturation margin 0.13 V (ff_hot) in the DAC and 0.14 V (ss_cold) in the fold. Codes 0
+       and 31 give 6.5-7.5 mA and 19.4-22.1 mA of stage current, so 14 mA is inside the range at every
        corner. Iref of 0.3 and 2.0 mA at ss_cold and ff_hot (``records/trim_rails.txt``): every search
-       ends at a rail, prints its error and no figure.
+       ends at a rail (code 0 or 31) with ``trim_rail = 1`` and prints its current, 6.68-7.47 mA and
+       19.9-22.1 mA.
    * - R4
      - With a fixed LSB the half-LSB offset is not half an LSB once the unit current spreads.
      - minor
@@ -59,35 +64,44 @@ First review
      - Class AB, PAE on the collector power with the all-supply figure beside it. The plan's 120-130
        ohm load gave 4.8 dBm at ss_hot once the design ran, so the ballast was cut to 26 kohm (the
        average current can then rise under drive) and the output balun now presents about 200 ohm.
-     - Drive at ss_hot, ss_cold and ff_hot (``records/drive_corners.txt``): OP1dB 6.37, 7.24 and
-       9.89 dBm, peak PAE 25.0, 25.8 and 27.6% (all-supply 17.4, 18.3 and 19.5%). The stage current
-       rises from about 14 mA to 15.0-17.9 mA at OP1dB. At OP1dB the upper devices keep about 0.42 V of
-       Vce at ss_hot, 0.3 V at ss_cold and 0.2 V at ff_hot, and 0.13-0.21 V at the sweep's top point. This run took three attempts, kept in ``notes/rc_stage-compression.md``.
+     - On the schematic the drive bench met the row: 6.37 dBm at ss_hot, 7.24 at ss_cold and 9.89
+       at ff_hot, three attempts kept in ``notes/rc_stage-compression.md``. On the extracted stage it
+       is not met: drive at every corner (``records/drive_corners.txt``) gives OP1dB 4.03 dBm at tt, 2.25 at ss_hot,
+       3.03 at ss_cold, 3.79 at ff_cold and 3.73 at ff_hot, and peak PAE 18.5, 13.7, 15.2, 17.9
+       and 18.7%. Four
+       attempts on the extracted stage are kept in ``notes/rc_stage-extracted-retune.md``, and op1db,
+       op1db_tt and pae_peak stand in ``signoff/pending`` with these figures.
    * - R6
      - vcb = 0.8 vcc moves x2 by 0.29 V over corners: Q1 saturates at ss_cold, Vce nears 1.5 V at
        ff_hot.
      - serious
      - cb_bias is a Vbe multiplier (1.8 Vbe of a device at the stage's density) under a small
        share of vcc, so that the low vcc and high Vbe of the slow corners offset each other.
-     - Operating point after trim at every corner (``records/bias_point.txt``): x2 from 0.703 V
-       (ss_hot) to 0.796 V (ff_cold), inside 0.75 +- 0.05 V with 3 to 4 mV to spare. Q1's Vbc from
-       0.011 V (ff_hot) to 0.159 V (ss_cold). Q1's Vbc under drive is not printed yet.
+     - Operating point after trim at every corner (``records/bias_point.txt``): x2 from 0.694 V
+       (ss_hot) to 0.812 V (ff_cold), once the CB base divider was raised for the ten CB devices a
+       side (``notes/cb_bias-divider.md``), so the plan's 0.75 +- 0.05 V window is missed by 6 mV at
+       ss_hot and 12 mV at ff_cold. Q1's Vbc from 0.005 V (ff_hot) to 0.154 V (ss_cold), so Q1 stays
+       out of saturation at every corner. Q1's Vbc under drive is not printed yet.
    * - R7
      - The 5T OTA balances at vdd - Vsg while an inverter trips near vdd/2: offset, and a band
        where cmp is neither 0 nor 1.
      - minor
      - A PMOS common-source stage matched to the mirror, then two inverters.
      - Comparator trip over +-3 LSB of Iref at every corner (``records/cmp_trip.txt``): the trip
-       lies within 0.0025 LSB of balance (the sweep's step) and cmp reaches 5 uV and vdd. OTA offset over
-       20 fixed seeds at tt (``records/cmp_offset.txt``): sigma 0.79 mV, 3 sigma 2.4 mV. The cosim case
-       (Iref 1/16 LSB from a code edge) waits for the SystemVerilog SAR.
+       lies within 0.0025 LSB of balance (the sweep's step) and cmp reaches 5 uV and vdd. Trip error
+       over 20 fixed seeds at tt and ff_hot (``records/cmp_offset.txt``): sigma 0.56 mV (0.10 and 0.11
+       LSB), largest 0.32 LSB. The cosim case (Iref 1/16 LSB from a code edge) waits for the
+       SystemVerilog SAR.
    * - R8
      - One 2 pF cap at the CB bases self-resonates near 30 GHz with its feed.
      - minor
      - Eight 385 fF cap_cmim a CB base, each with 15 pH of feed, self-resonant near 66 GHz.
      - Designed by hand (resonance near 66 GHz, about 1.1 ohm at 28 GHz), not simulated on its
-       own. The sp and cm benches carry the 15 pH feeds: CM K at least 1.95 and DM K (balun to balun) at least 6.08, both at
-       ff_cold, in the CI run.
+       own. The sp and cm benches carry the 15 pH feeds and the 8 pH drawn strap outside the
+       extracted stage: S21 13.96 dB (ss_hot) to 22.87 dB (ff_cold), differential K at
+       least 3.17 and delta at most 0.933 (ff_cold), common-mode K at least 1.63 (ff_cold) and delta
+       at most 0.871 (ss_cold), S11 at most -10.48 dB (ss_hot), from ``signoff sim
+       signoff/alyribbonamp.toml sp`` and ``cm`` at the five corners, the benches of the CI run.
    * - R9
      - The flow bench printed figures that no locked row reads.
      - minor
@@ -105,15 +119,17 @@ First review
      - One ballast size for every instance of the stage, the replica and the mirror diode. A test
        compares the three files.
      - Trim with mismatch off at ss_hot and ss_cold with the ballast at half, once and 1.5 times
-       the design (``records/ballast.txt``): the ratio moves by 0.46% at both corners.
+       the design (``records/ballast.txt``): the ratio runs from 1.3328 to 1.3331 at ss_hot and from 1.3329
+       to 1.3331 at ss_cold, a move of 0.02% now that the replica shares the stage's rows.
    * - R12
      - The replica's collector sits higher than the stage's, so Early effect and self-heating give a
        systematic ratio error.
      - serious
-     - The mean is cancelled through the Rs'/Rs ratio (8.18) with the half-LSB offset.
-     - Trim with mismatch off at every corner (``records/trim_nominal.txt``): ratio 1.921
-       (ff_cold) to 1.983 (ss_hot), Iq after trim 13.74-14.15 mA. The fast corners sit 2 to 3% below
-       the slow ones.
+     - The replica now lies in the stage's CE rows and its collector is held at x1's level by
+       CB replicas (T5); the mean is set through the Rs'/Rs ratio with the half-LSB offset.
+     - Trim with mismatch off at every corner (``records/trim_nominal.txt``): stage-to-replica
+       ratio 1.3330 to 1.3331 against the 32/24 of the emitter counts, Iq after trim 13.89 mA
+       (ff_cold) to 14.21 mA (tt).
    * - R13
      - At ff_hot the inverter's threshold sits far from the OTA's balance, so cmp sticks over a band
        of about 1 LSB.
@@ -125,8 +141,10 @@ First review
      - serious
      - L_dm 90 pH. The load is about 200 ohm (see R5), so the upper device's least Vce is printed
        for every point of the drive sweep.
-     - Drive at ss_cold and ff_hot (``records/drive_corners.txt``): OP1dB 7.24 and 9.89 dBm, lower
-       device Vce peak 1.05 and 1.13 V. The highest over the corners in the CI run is 1.15 V (ff_cold).
+     - Drive at every corner on the extracted stage (``records/drive_corners.txt``): the lower
+       devices' Vce peak over the whole sweep is 0.97 V (ss_hot) to 1.05 V (ff_cold), against the specification's
+       1.5 V. At the sweep's top point (7.0 to 8.1 dBm of output, 3.9 to 4.8 dB above OP1dB) the upper
+       devices keep 0.41 V (ff_cold) to 0.54 V (ss_hot) of Vce, in the same record.
    * - R15
      - Eight points 3 dB apart can straddle OP1dB - 3 dB and miss the largest AM-PM.
      - serious
@@ -152,16 +170,22 @@ Second review
      - serious
      - The CB decoupling caps return through their own ports (gcba, gcbb), and the top level puts
        15 pH from each to ground, outside the drawn cell, so every extracted run keeps it.
-     - Fixed in the netlist. No extracted run exists yet (rc_stage is not drawn), so the case
-       is shown only on the schematic, where the sp and cm benches already carry the 15 pH.
+     - rc_stage is drawn with gcba and gcbb apart from gnd (LVS matches them as ports), and the top
+       level puts 15 pH of return and the 8 pH of the drawn strap from each to ground, outside the
+       extracted cell. With the stage extracted the common-mode K first fell to 0.2 near 54 GHz at
+       ff_cold, which the x1 damping network mends (``notes/rc_stage-extracted-retune.md``). sp and cm
+       at every corner on the extracted stage: S21 13.96 dB (ss_hot) to 22.87 dB (ff_cold), differential K at
+       least 3.17 and delta at most 0.933 (ff_cold), common-mode K at least 1.63 (ff_cold) and delta
+       at most 0.871 (ss_cold), S11 at most -10.48 dB (ss_hot), from ``signoff sim
+       signoff/alyribbonamp.toml sp`` and ``cm`` at the five corners, the benches of the CI run.
    * - S2
      - A code trimmed at -20 C and held at 85 C (or the reverse) may leave 8%.
      - serious
      - The DAC's unit current sums a Vbe/R part and a peaking (PTAT-like) part, both fed from
        resistors, so it moves little with temperature.
      - Trim at one end of the range, then the code held at the other (``records/hold.txt``):
-       ss_cold 13.94 mA trimmed at -20 C, 13.86 mA at 85 C; ff_hot 13.80 mA at 85 C, 13.37 mA at -20
-       C; tt 13.74 mA at 27 C, 13.58 mA at -20 C. The largest move is -3.1%, so a held code stays
+       ss_cold 14.00 mA trimmed at -20 C, 13.55 mA at 85 C; ff_hot 14.17 mA at 85 C, 13.89 mA at -20
+       C; tt 14.21 mA at 27 C, 14.15 mA at -20 C. The largest move is -3.2%, so a held code stays
        inside 8% and no re-trim rule is set.
    * - S3
      - A search that changes the bits with alterparam and reset may draw the mismatch anew at every
@@ -171,3 +195,131 @@ Second review
        mismatch-sensitive node at mid code before and after the search.
      - Every bench that trims prints ``trim_redraw_uv``. In every run recorded here it is
        below 1e-4 uV, against an error threshold of 1 uV.
+
+Third review
+------------
+
+One reviewer hunted what breaks at the limits of the ranges, at errors and at mode changes, from
+the landed netlists and records. The runs below answer each finding. T2 (the comparator in time)
+comes with the SystemVerilog SAR and has not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - T1
+     - The 5-bit range was off centre: nominal codes from 10 (ff_hot) to 22 (ss_hot), and the seeds
+       reached 26 and 1. A search that ended at a rail printed no figure.
+     - serious
+     - Five bits kept. The DAC's unit current is the Vgs of a weak-inversion NMOS over an rppd
+       plus a PTAT peaking part, so it tracks what the stage needs over process and temperature
+       (``notes/bias_dac-trim-range.md``). A search that ends at a rail prints ``trim_rail = 1``
+       and its current, and the row judges that current.
+     - Nominal codes (``records/trim_nominal.txt``): 16 at tt, 18 at ss_hot, 17 at ss_cold, 14 at
+       ff_cold and ff_hot. At the crossings (``records/crossings_trim.txt``): 15 (fast, 85 C, low
+       supplies), 17 (slow, -20 C, high supplies), 11 (slow devices with bcs passives) and 22 (fast
+       devices with wcs passives); the two passives crossings lie outside 16 +- 3. 200 fixed seeds a
+       corner at ss_hot, ss_cold, ff_cold and ff_hot (``records/trim_seeds.txt``): codes 10 to 22,
+       none at a rail; at the two supply crossings (``records/trim_seeds_crossings.txt``)
+       codes 10 to 21,
+       none at a rail.
+   * - T2
+     - The comparator recovers slowly from overdrive, so a 10 MHz SAR could keep wrong bits.
+     - serious
+     - A transient comparator bench and a settling window in the SAR.
+     - Not run: it comes with the SystemVerilog SAR (``sar_trim`` in ``signoff/pending``).
+   * - T3
+     - Capacitance-only extraction drops the bus inductance between the devices and the coil and
+       balun ports.
+     - serious
+     - ``make layout`` prints the length, width and estimated inductance of every RF bus
+       (``notes/rc_stage-layout.md``). The stage_buses subcircuit of ``design/passives.sp`` carries
+       them outside the extracted stage: 34 pH before the input taps, 35 pH and 23 pH on x1 and x2
+       with k 0.55 (a 27 pH loop), 16 pH before the output taps. The coils and baluns were retuned
+       with them in place.
+     - Drive at ff_hot on the extracted stage with the bus inductances as estimated, halved and
+       doubled (``records/bus_inductance.txt``): OP1dB 3.89, 3.73 and 4.31 dBm, AM-PM 0.47, 0.28 and 1.31 deg
+       (limit 3 deg), S21 19.7, 20.2 and 19.6 dB. AM-PM keeps more than 1.6 deg of margin with the
+       inductance doubled. OP1dB misses the specification's 6 dBm in all three (op1db in
+       ``signoff/pending``).
+   * - T4
+     - Fast devices, 85 C and vcc 1.9 V were not a corner; AM-PM there was estimated at 3.4 to 4 deg.
+     - serious
+     - The crossing is a corner of the records configuration (``benches/records.toml``), run by
+       ``make crossings`` with the other crossings of the ranges.
+     - Drive at fast, 85 C, vcc 1.9 V, vdd 1.08 V on the extracted stage
+       (``records/drive_crossing.txt``): OP1dB 3.74 dBm, peak PAE 20.5%, AM-PM 0.25 deg, lower
+       device Vce peak 0.98 V. AM-PM is far inside the review's estimate of 3.4 to 4 deg, because on
+       the extracted stage the OP1dB, and with it the reading point, lies about 5 dB lower than the
+       9.09 dBm of the first run on the schematic. sp and cm at the six crossings on the extracted stage
+       (``records/crossings_sp.txt``, ``records/crossings_cm.txt``): S21 at least 13.96 dB (ss_hot), differential K at least 4.06 and delta at most 0.928 (fast
+       devices with wcs passives), common-mode K at least 2.06 (slow devices with bcs passives) and
+       delta at most 0.880, S11 at most -10.48 dB. Every small-signal row holds at every crossing.
+   * - T5
+     - The replica's collector followed vdd, not x1, and the replica lay away from the stage's heat.
+     - serious
+     - The replica's 24 emitters (12 a half), each with the stage's ballast, lie in rc_stage's CE
+       rows, in groups that share the stage emitters' centroid. In isense, 15 CB-replica devices
+       with their bases at vcb hold the replica's collector (rep) near x1's level whatever vdd.
+     - 200 fixed seeds at fast, 85 C, vdd 1.08 V and at slow, -20 C, vdd 1.32 V
+       (``records/trim_seeds_crossings.txt``): at fast, 85 C, vdd 1.08 V the codes run from
+       10 to 18 and Iq after trim has mean 14.02 mA, sigma 2.41%, mean +- 3 sigma 13.01-15.03 mA;
+       at slow, -20 C, vdd 1.32 V the codes run from 14 to 21 and Iq has mean 14.04 mA, sigma 1.95%,
+       mean +- 3 sigma 13.22-14.87 mA. Each equals its corner at the other vdd (ff_hot and ss_cold
+       in ``records/trim_seeds.txt``) to within 0.001 mA, so vdd no longer moves the ratio. The stage's 32 CE emitters 0.5 K
+       warmer (``records/trim_warm_stage.txt``): Iq after trim rises by 0.63% at tt, 0.46% at
+       ss_cold and 0.78% at ff_hot, with the codes unchanged. The error budget from these measured
+       terms is below.
+   * - T6
+     - The project's copy of the lock lacked the rows bias_loop_pm and startup_iq.
+     - minor
+     - The lock was copied again, and both rows have their benches (``loop``, ``startup``).
+     - ``signoff lock`` passes in the CI run. loop at every corner: phase margin 63.8 deg (ff_cold)
+       to 73.5 deg (ss_hot), one unity-gain crossing each; startup at every corner, both supply
+       orders, 10 ns and 10 us ramps: 13.14 mA (ss_hot) to 15.11 mA (ff_hot), every case of a corner
+       equal to the trim bench's untrimmed current at code 16.
+
+Quiescent current budget from the measured terms
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's budget summed assumed terms. The terms below are measured, each in the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - term
+     - value
+     - run
+   * - mean of Iq after trim, no mismatch
+     - 13.89 (ff_cold) to 14.21 mA (tt), -0.8% to +1.5%
+     - ``records/trim_nominal.txt``
+   * - stage-to-replica ratio, one sigma
+     - 1.42% (ss_hot) to 2.18% (ff_cold)
+     - ``records/trim_seeds.txt``
+   * - comparator trip error, one sigma
+     - 0.10 to 0.11 LSB (about 0.3% of Iq)
+     - ``records/cmp_offset.txt``
+   * - quantisation: one LSB is 3.2% of code 16, and the search leaves up to one LSB
+     - uniform over one LSB, sigma about 0.9%
+     - ``records/dac_sweep.txt``
+   * - Iq after trim with all of the above, one sigma
+     - 1.63% (ss_hot) to 2.53% (ff_cold)
+     - ``records/trim_seeds.txt``
+   * - mean +- 3 sigma of Iq after trim, 200 seeds
+     - ff_cold 12.96-15.09, ff_hot 13.01-15.03, ss_cold 13.22-14.87, ss_hot 13.35-14.73 mA;
+       fast, 85 C, vdd 1.08 V 13.01-15.03 and slow, -20 C, vdd 1.32 V 13.22-14.87 mA
+     - ``records/trim_seeds.txt``, ``records/trim_seeds_crossings.txt``
+   * - stage 0.5 K warmer than the replica (not in the seed runs)
+     - +0.46% to +0.78%
+     - ``records/trim_warm_stage.txt``
+
+Every mean +- 3 sigma lies inside the specification's 12.88-15.12 mA. Adding the warm-stage term at
+ff_cold (+0.6% of the mean, about 0.08 mA) takes the upper end to about 15.18 mA, outside by about
+0.06 mA, so the budget does not close with the thermal term and stays listed in
+``signoff/pending``. The largest term is the stage-to-replica ratio at the fast corners.

@@ -11,79 +11,107 @@ a reference current.
 ```
                                                                 vccpa (centre tap, 2.0 V)
   rfin  +----------+ inp  +---------------------------------+ outp +-----------+  rfout
- 50 ohm-| balun_in |------| rc_stage  CE: 16 x Nx1 a half  |------| balun_out |- 50 ohm
-        |          |------|           CB: Q2a, Q2b          |------|           |
-        +----------+ inn  +--+------+---x1a x1b x2a x2b--+--+ outn +-----------+
-                             | vbce |   ribbon_coils     | vcb    (gcba, gcbb: 15 pH to ground)
+ 50 ohm-| balun_in |------| rc_stage  CE: 16 x Nx1 a half   |------| balun_out |- 50 ohm
+        |          |------|           CB: 10 x Nx1 a half   |------|           |
+        +----------+ inn  |  replica: 12 x Nx1 a half (rep) | outn +-----------+
+                          +--+------+---x1a x1b x2a x2b--+--+
+                             | vbce |   ribbon_coils     | vcb    (gcba, gcbb: 23 pH to ground)
    d4..d0 +----------+       |      |   (crossed, k)     |   +---------+
-  ------->| bias_dac |-------+      |                    +---| cb_bias |
+  ------->| bias_dac |-------+      rep                  +---| cb_bias |
           +----------+       vbce   |                        +---------+
-                             v      |
+                                    v
    cmp    +--------------------------------------------+
-  <-------| isense: replica 16 x Nx1, Rs, Rs', 5T OTA  |<--- iref (bench reference, 0.875 mA)
+  <-------| isense: CB replicas, Rs, Rs', OTA          |<--- iref (bench reference, 0.875 mA)
           +--------------------------------------------+
 ```
 
 | block | file | what it holds |
 |---|---|---|
-| rc_stage | `cells/rc_stage.sp` | 2 x 16 ballasted CE devices, CB devices with split base decoupling, common-mode damping |
-| ribbon_coils, balun_in, balun_out | `design/passives.sp` | coupled lumped coils, Q 12 at 28 GHz, kit capacitors |
-| bias_dac | `cells/bias_dac.sp` | resistor-fed unit current, 5-bit DAC, fold to vcc, ballasted mirror diode that sets vbce |
+| rc_stage | `cells/rc_stage.sp`, drawn by `layout/rc_stage.py` | 2 x 16 ballasted CE devices, 2 x 12 replica emitters in the same rows, 2 x 10 CB devices with split base decoupling |
+| ribbon_coils, stage_buses, damping_in, damping_out, balun_in, balun_out | `design/passives.sp` | coupled lumped coils (Q 12 at 28 GHz) with x1 common-mode damping, the drawn buses' estimated inductance, common-mode damping at the ports, baluns |
+| bias_dac | `cells/bias_dac.sp` | weak-inversion unit current with PTAT peaking, 5-bit DAC, fold to vcc, ballasted mirror diode that sets vbce |
 | cb_bias | `cells/cb_bias.sp` | Vbe multiplier divider for the CB bases |
-| isense | `cells/isense.sp` | replica of half the stage, Rs and Rs', comparator |
+| isense | `cells/isense.sp` | CB replicas that hold rep at x1's level, Rs and Rs', comparator |
 | top level | `design/alyribbonamp.sp` | `alyribbonamp` and the part between the baluns, `alyribbonamp_core` |
+
+![rc_stage layout](doc/rc_stage_layout.png)
+
+The stage as drawn (`make layout`, 2 x 16 CE devices in two mirrored rows with the replica spread
+through them, CB devices and their decoupling above). DRC, LVS and the capacitance extraction run in
+`signoff run signoff/rc_stage.toml`; `notes/rc_stage-layout.md` gives the floorplan and the bus table.
 
 ## Results
 
-Figures from `signoff run signoff/alyribbonamp.toml` (the run that `make check` and CI make) on the
-commit that carries this table, all on the schematic netlists: no block is drawn yet. "Worst" is the
-worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and over 20 fixed
-mismatch seeds a corner for iq_trim.
+Figures from `signoff run` on both configurations (the run that `make check` and CI make) on the
+commit that carries this table. rc_stage is drawn: every RF row (S-parameters, drive) runs the
+extracted stage (capacitance only) with the bus inductances in the lumped passives; the bias blocks
+(bias_dac, cb_bias, isense) are schematic, so the DC rows run on the schematic of those blocks.
+"Worst" is the worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and over
+20 fixed mismatch seeds a corner for iq_trim.
 
-| row | limit | tt | worst, where | met |
-|---|---|---|---|---|
-| gain_28g_tt | >= 6 dB | 18.99 dB | | yes |
-| op1db_tt | >= 6 dBm | 8.50 dBm | | yes |
-| gain_28g | >= 6 dB | 18.99 dB | 16.05 dB (ss_hot) | yes |
-| op1db | >= 6 dBm | 8.50 dBm | 6.37 dBm (ss_hot) | yes |
-| pae_peak | >= 15 % | 27.6 % | 25.0 % (ss_hot) | yes |
-| ampm | <= 3 deg | 1.54 deg | 2.98 deg (ff_hot) | yes |
-| vce_lower_peak | <= 1.5 V | 1.07 V | 1.15 V (ff_cold) | yes |
-| k_dm | >= 1 | 8.05 | 6.08 (ff_cold) | yes |
-| delta_dm | <= 1 | 0.918 | 0.932 (ff_cold) | yes |
-| k_cm | >= 1 | 2.31 | 1.95 (ff_cold) | yes |
-| delta_cm | <= 1 | 0.861 | 0.865 (ss_cold) | yes |
-| iq_trim | 12.88 to 15.12 mA | 13.45 to 14.97 mA | 12.98 mA (ff_cold) to 15.05 mA (ss_cold) | yes |
-| iq_pretrim (reported) | | 14.07 mA | 12.40 mA (ss_hot) to 16.07 mA (ff_hot) | |
-| pq_total | <= 60 mW | 42.2 mW | | yes |
-| s11 (stretch) | <= -10 dB | -7.09 dB | -4.52 dB (ff_cold) | no |
-| model_gain, imd3 (stretch), sar_logic, sar_cosim, flow_setup, flow_hold, flow_violations | | | | not built yet |
+| row | netlist | limit | tt | worst, where | met |
+|---|---|---|---|---|---|
+| rc_stage gain_28g (rc_stage alone) | extracted | >= 6 dB | @@RC_TT@@ | @@RC_WORST@@ | yes |
+| gain_28g_tt | extracted | >= 6 dB | 19.21 dB | | yes |
+| op1db_tt | extracted | >= 6 dBm | 4.03 dBm | | no, pending |
+| gain_28g | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |
+| op1db | extracted | >= 6 dBm | 4.03 dBm | 2.25 dBm (ss_hot) | no, pending |
+| pae_peak | extracted | >= 15 % | 18.5 % | 13.7 % (ss_hot) | no, pending |
+| ampm | extracted | <= 3 deg | 0.73 deg | 1.12 deg (ss_cold) | yes |
+| vce_lower_peak | extracted | <= 1.5 V | 1.01 V | 1.05 V (ff_cold) | yes |
+| k_dm | extracted | >= 1 | 4.75 | 3.17 (ff_cold) | yes |
+| delta_dm | extracted | <= 1 | 0.916 | 0.933 (ff_cold) | yes |
+| k_cm | extracted | >= 1 | 2.10 | 1.63 (ff_cold) | yes |
+| delta_cm | extracted | <= 1 | 0.866 | 0.871 (ss_cold) | yes |
+| s11 (stretch) | extracted | <= -10 dB | -12.09 dB | -10.48 dB (ss_hot) | yes |
+| iq_trim | extracted stage, schematic bias | 12.88 to 15.12 mA | @@IQ_TT@@ | @@IQ_WORST@@ | yes |
+| iq_pretrim (reported) | extracted stage, schematic bias | | 14.21 mA | 13.14 mA (ss_hot) to 15.11 mA (ff_hot) | |
+| pq_total | extracted stage, schematic bias | <= 60 mW | 56.8 mW | | yes |
+| bias_loop_pm | schematic (bias_dac) | >= 45 deg | 68.9 deg | 63.8 deg (ff_cold) | yes |
+| startup_iq | extracted stage, schematic bias | 10.5 to 17.5 mA | 14.21 mA | 13.14 mA (ss_hot) to 15.11 mA (ff_hot) | yes |
+| model_gain, imd3 (stretch), sar_logic, sar_cosim, flow_setup, flow_hold, flow_violations | | | | | not built yet |
 
-Every item not met stands in `signoff/pending` with its reason, so the run ends in `SIGNOFF OPEN`.
-The margins that matter most are AM-PM at ff_hot (0.02 deg), OP1dB at ss_hot (0.37 dB) and the
-trimmed current at ff_cold and ss_cold (about 0.1 mA each side). The long runs behind the design
-review (`doc/design_review.rst`) are kept in `records/`, each naming the make target that made it.
-The plots `doc/sparams_tt.png` and `doc/drive_tt.png` are made by `make plots` from the `make` runs
-at tt.
+rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a
+replica ballast drawn short) is caught by LVS. Every item not met stands in `signoff/pending` with
+its reason, so the run ends in `SIGNOFF OPEN`. The output P1dB and the peak PAE were met on the
+schematic (6.37 dBm and 25.0% at ss_hot) and are not met on the extracted stage: four attempts are
+kept in `notes/rc_stage-extracted-retune.md`. The long runs behind the design review
+(`doc/design_review.rst`) are kept in `records/`, each naming the make target that made it, among
+them the 200-seed trim records, the crossings of the ranges and the bus-inductance record. The plots
+`doc/sparams_tt.png` and `doc/drive_tt.png` are made by `python3 -m alyribbonamp.plots tt` (what
+`make plots` runs after its sp and drive runs) from the sp and drive runs at tt on the extracted
+stage.
 
 ## Use
 
-`make` simulates the amplifier at the typical corner (S-parameters and the drive sweep) and prints
-its figures. `make check` runs the Python tests and `signoff run` on every configuration in
-`signoff/`. `make records` reruns the long sweeps whose results are kept in `records/`.
-`.ci/run` installs what it needs and runs `make check`, then prints `signoff/pending`.
+On a fresh machine with the tools below, the main job and the tests are:
+
+```
+python3 -m pip install -r requirements.txt && make
+python3 -m pip install -r requirements.txt && make test
+```
+
+`make` draws rc_stage (`build/rc_stage.gds`, never committed, and `doc/rc_stage_layout.png`), then
+simulates the amplifier at the typical corner with the stage extracted (S-parameters and the drive
+sweep, about 20 minutes) and prints its figures. `make test` runs the Python tests. `make check` runs
+the tests and `signoff run` on every configuration in `signoff/`. `make records` reruns the long
+sweeps whose results are kept in `records/`, and `make crossings` the runs at the crossings of the
+ranges; `JOBS="-j 4"` sets their cores. `.ci/run` installs what it needs and runs `make check`,
+then prints `signoff/pending`.
 
 The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. It simulates the benches at every corner of the
-  specification and judges each row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-  means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
+  specification and judges each row; for a drawn cell it runs DRC, LVS and the extraction.
+  Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+  failed is listed in `signoff/pending`.
+- ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`; KLayout, Magic and Netgen for the layout.
 - Python 3 with numpy, scipy, scikit-rf, pytest and matplotlib (`requirements.txt`).
 
 ## Layout of the repository
 
-`cells/` leaf blocks, `design/` top level and passives, `benches/` ngspice decks, `alyribbonamp/`
-the measurements (Python), `signoff/` the sign-off configuration and the pending list, `tests/`
-pytest with its planted faults, `records/` results of runs too long for CI, `doc/` the design review,
-`notes/` design failures with their cause and fix.
+`cells/` leaf blocks, `layout/` the drawing script of rc_stage, `design/` top level and passives,
+`benches/` ngspice decks, `alyribbonamp/` the measurements (Python), `signoff/` the sign-off
+configurations and the pending list, `tests/` pytest with its planted faults, `records/` results
+of runs too long for CI, `doc/` the design review and the plots, `notes/` design failures with
+their cause and fix.

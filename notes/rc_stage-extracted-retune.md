@@ -78,6 +78,24 @@ The drive bench at every corner with 2 ohm (`make records/drive_corners.txt`) gi
 Against 8 ohm the output P1dB rose by 0.09 to 0.13 dB, the peak PAE by 0.9 to 1.1 points (ss_cold
 now meets 15%) and AM-PM fell at every corner.
 
+The bus-inductance record (`make records/bus_inductance.txt`) gave 4.31 dBm at ff_hot with every
+bus doubled, against 3.73 dBm as estimated, so the five-point bench then moved one inductance at a
+time at tt and ss_hot (2 ohm on x1; its figures against 3.97 dBm at tt and -0.39 dBm at ss_hot):
+
+| change | tt (dBm) | ss_hot (dBm) | AM-PM at tt (deg) |
+|---|---|---|---|
+| output balun primary 60 pH instead of 85 pH | -3.68 | -2.32 | 0.84 |
+| output balun primary 70 pH | 1.68 | 0.96 | 1.07 |
+| output balun primary 101 pH | 3.31 | -4.54 | 1.21 |
+| output balun primary 117 pH | -2.00 | -7.12 | 1.06 |
+| input bus doubled (68 pH) | 4.27 | 0.39 | 1.24 |
+| input bus doubled, primary 70 pH | 3.12 | 1.89 | 1.57 |
+| x1 and x2 buses doubled (70 pH and 46 pH) | 7.96 | -0.66 | 3.39 |
+
+No single inductance raises the output P1dB at both corners by more than about 1 dB. A longer
+interstage loop raises it at tt alone and takes AM-PM past the specification's 3 deg there, and the
+input bus doubled drops S11 to -8.3 dB at tt with the 70 pH primary. None was kept.
+
 ## Where it stands
 The output P1dB is 2.25 to 4.03 dBm over the corners, almost independent of the gain (ff_cold has
 8.9 dB more gain than ss_hot and 1.5 dB more output P1dB). At tt near the output P1dB the upper devices

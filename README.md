@@ -51,7 +51,7 @@ extracted stage (capacitance only) with the bus inductances in the lumped passiv
 
 | row | netlist | limit | tt | worst, where | met |
 |---|---|---|---|---|---|
-| rc_stage gain_28g (rc_stage alone) | extracted | >= 6 dB | @@RC_TT@@ | @@RC_WORST@@ | yes |
+| rc_stage gain_28g (rc_stage alone) | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |
 | gain_28g_tt | extracted | >= 6 dB | 19.21 dB | | yes |
 | op1db_tt | extracted | >= 6 dBm | 4.03 dBm | | no, pending |
 | gain_28g | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |
@@ -64,7 +64,7 @@ extracted stage (capacitance only) with the bus inductances in the lumped passiv
 | k_cm | extracted | >= 1 | 2.10 | 1.63 (ff_cold) | yes |
 | delta_cm | extracted | <= 1 | 0.866 | 0.871 (ss_cold) | yes |
 | s11 (stretch) | extracted | <= -10 dB | -12.09 dB | -10.48 dB (ss_hot) | yes |
-| iq_trim | extracted stage, schematic bias | 12.88 to 15.12 mA | @@IQ_TT@@ | @@IQ_WORST@@ | yes |
+| iq_trim | extracted stage, schematic bias | 12.88 to 15.12 mA | 13.49 to 14.47 mA | 13.17 mA (ff_cold) to 14.51 mA (ff_hot) | yes |
 | iq_pretrim (reported) | extracted stage, schematic bias | | 14.21 mA | 13.14 mA (ss_hot) to 15.11 mA (ff_hot) | |
 | pq_total | extracted stage, schematic bias | <= 60 mW | 56.8 mW | | yes |
 | bias_loop_pm | schematic (bias_dac) | >= 45 deg | 68.9 deg | 63.8 deg (ff_cold) | yes |

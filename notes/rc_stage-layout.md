@@ -124,26 +124,22 @@ inn with the stub. The output lost 7.9 fF to gnd and its couplings to mo, mc and
 couples one half to the other in the extracted netlist.
 
 ## Gain of the extracted stage
-`signoff run signoff/rc_stage.toml -j 3` on this drawing gave these figures from the sp bench.
+`signoff run signoff/rc_stage.toml`, in the CI run (`.ci/run` on a clean clone) of the commit that
+carries the present passives, gave these figures from the sp bench.
 
 | corner | S21 at 28 GHz (dB) | S11 at 28 GHz (dB) | least K, 1 to 60 GHz |
 |---|---|---|---|
-| tt | 16.85 | -11.2 | 8.20 |
-| ss_hot | 12.46 | -10.1 | 10.76 |
-| ss_cold | 14.78 | -9.7 | 9.52 |
-| ff_cold | 19.26 | -13.5 | 6.02 |
-| ff_hot | 16.94 | -14.9 | 7.36 |
+| tt | 19.21 | -12.1 | 4.75 |
+| ss_hot | 13.96 | -10.5 | 6.39 |
+| ss_cold | 16.45 | -10.9 | 5.30 |
+| ff_cold | 22.87 | -18.0 | 3.17 |
+| ff_hot | 20.23 | -14.1 | 4.46 |
 
 The run carries the present bus estimates in the passives (34 pH input, 16 pH output, 35 pH on x1
-and 23 pH on x2) and the damping networks with their 90 pH and 80 pH lines. The previous drawing
-gave 9.39 dB at tt and -3.8 dB of S11, with the damping inside the cell and the older bus estimates
-(72 pH input, 76 pH output, 39 pH on x1 and 26 pH on x2). The two runs differ in both respects,
-and the share of each has not been separated. The common-mode K and the drive bench have not been
-run on this drawing.
-
-Earlier figures, taken before the buses were carried in the passives, are not comparable. On that
-bench the previous drawing gave 17.9 dB at tt, and the first drawing's stage, run by hand in the
-drive bench at tt, gave an OP1dB of 5.55 dBm against the specification's 6 dBm.
+and 23 pH on x2), the damping networks with their 100 pH and 95 pH lines and the x1 damping
+(`notes/rc_stage-extracted-retune.md`). An earlier drawing, which fed every port from the centre
+line, gave 9.39 dB at tt and -3.8 dB of S11 with the damping inside the cell and the older bus
+estimates (72 pH input, 76 pH output, 39 pH on x1 and 26 pH on x2).
 
 ## Failures met on the way
 Each failure below was met on the way to a clean DRC and an LVS match, and each fix is in the script
@@ -219,8 +215,9 @@ single groups of capacitors out of the extracted netlist at ff_cold showed that 
 gnd weighed most (without it K was 1.09), followed by x1 to x2, the CB bases to gnd, gcba and gcbb to
 gnd, and the outputs to x2 and to the bases (0.47 to 0.52 each without it). None of these alone
 brought K back to the schematic's value, so the common-mode damping or the coils must be retuned
-against the extracted core. That has not been done, and the present drawing has not been run in the
-common-mode bench.
+against the extracted core. On the present drawing that retune is the x1 damping network of
+`design/passives.sp` (`notes/rc_stage-extracted-retune.md`), and the cm bench gives a common-mode K
+of at least 1.63 (ff_cold) at every corner in the CI run.
 
 ### Base riser beside a decoupling cap
 A base riser's TopMetal1 stopped 0.55 um short of the next cap's MIM (MIM.e asks 0.6 um) where it

@@ -9,10 +9,12 @@ differential Rollett K below 1 at every frequency from 1 to 60 GHz, and its comm
 
 - The differential mode is left to the baluns. Their Q-12 loss and band-pass shape give a
   differential K above 13 from 1 to 60 GHz at every corner, balun port to balun port.
-- The common mode is measured on the stage alone, so it is damped inside rc_stage. A capacitor from
-  each side to a midpoint, with an rppd from the midpoint to ground, carries no differential current.
+- The common mode is measured between the baluns, so it is damped there. A capacitor from each
+  side to a midpoint, with an rppd from the midpoint to ground, carries no differential current.
   Rppd in parallel with the capacitors keeps the common-mode conductance up at 1 GHz, where the cascode
-  output is almost lossless and the tiny reverse transfer alone pulled K below 1.
+  output is almost lossless and the tiny reverse transfer alone pulled K below 1. These networks were
+  first inside rc_stage; once the stage was drawn they moved into the lumped passives (damping_in and
+  damping_out), and x1 got one of its own (`notes/rc_stage-extracted-retune.md`).
 
 ## Neutralisation tried and removed
 Cross-coupled cap_cmim of 14 fF from each lower collector to the opposite input cancelled most of the

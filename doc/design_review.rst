@@ -52,7 +52,9 @@ First review
        and 31 give 6.5-7.5 mA and 19.4-22.1 mA of stage current, so 14 mA is inside the range at every
        corner. Iref of 0.3 and 2.0 mA at ss_cold and ff_hot (``records/trim_rails.txt``): every search
        ends at a rail (code 0 or 31) with ``trim_rail = 1`` and prints its current, 6.68-7.47 mA and
-       19.9-22.1 mA.
+       19.9-22.1 mA. At the crossings (``records/crossings_dac_sweep.txt``) the DAC stays monotonic;
+       the fold's least margin falls to 0.04 V with slow devices and bcs passives, where the part
+       trims to code 11.
    * - R4
      - With a fixed LSB the half-LSB offset is not half an LSB once the unit current spreads.
      - minor

@@ -281,10 +281,13 @@ comes with the SystemVerilog SAR and has not been run.
      - The project's copy of the lock lacked the rows bias_loop_pm and startup_iq.
      - minor
      - The lock was copied again, and both rows have their benches (``loop``, ``startup``).
-     - ``signoff lock`` passes in the CI run. loop at every corner: phase margin 63.8 deg (ff_cold)
-       to 73.5 deg (ss_hot), one unity-gain crossing each; startup at every corner, both supply
-       orders, 10 ns and 10 us ramps: 13.14 mA (ss_hot) to 15.11 mA (ff_hot), every case of a corner
-       equal to the trim bench's untrimmed current at code 16.
+     - ``signoff lock`` in the working tree beside the shared lock: LOCK PASS (a clean clone has
+       no lock beside it, where the check is not applicable). In the CI run (``.ci/run`` on a clean
+       clone), loop at every corner: phase margin 63.8 deg (ff_cold) to 73.5 deg (ss_hot), one
+       unity-gain crossing each, bias_dac schematic; startup at every corner, both supply orders,
+       10 ns and 10 us ramps: 13.14 mA (ss_hot) to 15.11 mA (ff_hot), rc_stage extracted and the bias
+       blocks schematic, every case of a corner equal to the trim bench's untrimmed current at code
+       16.
 
 Quiescent current budget from the measured terms
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -51,7 +51,7 @@ extracted stage (capacitance only) with the bus inductances in the lumped passiv
 
 | row | netlist | limit | tt | worst, where | met |
 |---|---|---|---|---|---|
-| rc_stage gain_28g (rc_stage alone) | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |
+| gain_28g of `signoff/rc_stage.toml` (its sp bench: the amplifier with rc_stage drawn) | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |
 | gain_28g_tt | extracted | >= 6 dB | 19.21 dB | | yes |
 | op1db_tt | extracted | >= 6 dBm | 4.03 dBm | | no, pending |
 | gain_28g | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |

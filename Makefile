@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all sp drive plots layout check test signoff clean
+.PHONY: all sp drive plots tables touchstone layout check test signoff clean
 
 all: sp drive
 
@@ -15,9 +15,20 @@ sp: layout
 drive: layout
 	$(SIM) drive --corner $(CORNER)
 
-# The PNG files in doc/ are made here from the runs above
-plots: all
-	$(PYTHON) -m alyribbonamp.plots $(CORNER)
+# The PNG files in doc/ are made here from the runs that `make signoff` (the CI run) leaves
+RUNS ?= build/signoff/alyribbonamp/spec
+plots:
+	$(PYTHON) -m alyribbonamp.plots $(RUNS) doc
+
+# The electrical tables of doc/datasheet.md and README.md, from the same runs
+RUN_NAME ?= make signoff
+tables:
+	$(PYTHON) -m alyribbonamp.datasheet $(RUNS)/values.csv "$(RUN_NAME)" doc/datasheet.md README.md
+
+# S-parameters of every corner for an integrator's simulator, under build/touchstone (never committed)
+touchstone: layout
+	$(SIM) sp --corner $(ALL_CORNERS)
+	$(PYTHON) -m alyribbonamp.touchstone build/signoff/alyribbonamp.sim.sp/spec/sp build/touchstone
 
 # LAYOUT
 # build/rc_stage.gds is never committed. The picture doc/rc_stage_layout.png is made here with it.
@@ -27,13 +38,19 @@ layout:
 	mkdir -p build
 	$(KLAYOUT) -r layout/rc_stage.py -rd gds=build/rc_stage.gds -rd png=doc/rc_stage_layout.png
 
+# LOGIC
+# The cosimulation runs the RTL compiled here
+build/sar_trim.vvp: rtl/sar_trim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
 # CHECKS
 check: test signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout build/sar_trim.vvp
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -56,7 +73,7 @@ RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.tx
 	records/trim_nominal.txt records/trim_rails.txt records/cmp_offset.txt \
 	records/drive_corners.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
-	$(CROSSING_BENCHES:%=records/crossings_%.txt)
+	records/ribbon_coupling.txt records/cosim_cases.txt records/search_match.txt $(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
 FIGURES_cmp_trip := trip_err_lsb|trip_err_mv|cmp_low|cmp_high
@@ -113,6 +130,17 @@ records/trim_warm_stage.txt:
 # The stage's bus inductances as estimated, halved and doubled, at ff_hot
 records/bus_inductance.txt: layout
 	benches/bus_scale.sh $@ $(JOBS)
+
+# The technique: the ribbon coils as designed against the same coils uncoupled, at tt and ff_hot
+records/ribbon_coupling.txt: layout
+	benches/ribbon_coupling.sh $@
+
+# The logic in the cosimulation: the hard cases, and the same code as the nutmeg search
+records/cosim_cases.txt: layout build/sar_trim.vvp
+	benches/cosim_cases.sh $@ $(JOBS)
+
+records/search_match.txt: layout build/sar_trim.vvp
+	benches/search_match.sh $@ 10 $(JOBS)
 
 # CROSSINGS
 # A pattern rule can't be phony, so FORCE reruns it each time

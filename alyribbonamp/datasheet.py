@@ -1,0 +1,131 @@
+"""The electrical table of the datasheet and the README, from a signoff run's values.csv."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+from .measure import MeasurementError
+
+LIMITS = Path("signoff/alyribbonamp.limits.toml")
+BEGIN = "<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from {source} -->"
+END = "<!-- end of electrical table -->"
+MODEL_ROWS = {"model_gain", "imd3"}
+LOGIC_ROWS = {"sar_logic", "flow_setup", "flow_hold", "flow_violations"}
+
+
+def read_values(path):
+    """Each row's values by corner (a list, for mismatch samples), and the netlist that each came from."""
+    values, netlists = {}, {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+                raise MeasurementError(f"{path}: not a values.csv of signoff")
+            for record in reader:
+                corner = record["where"].split()[0] if record["where"] else ""
+                try:
+                    value = float(record["value"])
+                except ValueError as error:
+                    raise MeasurementError(f"{path}: {record['row']} at {record['where']}: {record['value']!r}") from error
+                values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
+                netlists.setdefault(record["row"], set()).add(record["netlist"])
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not values:
+        raise MeasurementError(f"{path}: no values")
+    return values, netlists
+
+
+def read_rows(limits=LIMITS):
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read {limits}: {error}") from error
+    return [c["name"] for c in table["corner"]], table["spec"]
+
+
+def limit_text(row):
+    if row.get("stretch") and "min" not in row and "max" not in row:
+        return "reported"
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    text = " and ".join(parts)
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def cell_text(values):
+    if not values:
+        return "not run"
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g} ({len(values)})"
+
+
+def status_text(row, measured, corners):
+    wanted = [corner for corner in corners if corner in row.get("corners", corners)]
+    found = [value for corner in wanted for value in measured.get(corner, [])]
+    if not found or any(corner not in measured for corner in wanted):
+        return "not run"
+    held = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"]) for value in found)
+    if row.get("stretch"):
+        return "stretch, met" if held and ("min" in row or "max" in row) else "stretch"
+    return "met" if held else "missed"
+
+
+def source_text(name, netlists):
+    if name in MODEL_ROWS:
+        return "model fitted to the extracted stage"
+    if name in LOGIC_ROWS:
+        return "RTL" if name == "sar_logic" else "routed logic"
+    kinds = sorted(netlists.get(name, []))
+    return ", ".join(kinds) if kinds else "not run"
+
+
+def table(values_path, limits=LIMITS):
+    corners, rows = read_rows(limits)
+    values, netlists = read_values(values_path)
+    lines = [
+        "| row | limit | unit | " + " | ".join(corners) + " | status | netlist |",
+        "|---|---|---|" + "---|" * len(corners) + "---|---|",
+    ]
+    for row in rows:
+        name = row["name"]
+        measured = values.get(name, {})
+        cells = [cell_text(measured.get(corner, [])) if corner in row.get("corners", corners) else "" for corner in corners]
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {status_text(row, measured, corners)} | {source_text(name, netlists)} |")
+    return "\n".join(lines)
+
+
+def replace_block(path, block, source):
+    text = Path(path).read_text()
+    begin = text.find("<!-- electrical table:")
+    end = text.find(END)
+    if begin < 0 or end < begin:
+        raise MeasurementError(f"{path}: no electrical table markers")
+    header = BEGIN.format(source=source)
+    Path(path).write_text(text[:begin] + header + "\n" + block + "\n" + text[end:])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 3:
+        print("usage: python3 -m alyribbonamp.datasheet VALUES_CSV SOURCE_TEXT FILE...", file=sys.stderr)
+        return 2
+    values_path, source, files = argv[0], argv[1], argv[2:]
+    try:
+        block = table(values_path)
+        for path in files:
+            replace_block(path, block, source)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -149,6 +149,7 @@ def drive(folder, supplies):
     _print("ampm_deg", measure.ampm(pin_dbm, pout_dbm, phase, op1db - 3.0))
     # The peak counts over the whole record, the settling between points too.
     _print("vce_peak_v", max(np.max(record["x1a"]), np.max(record["x1b"])))
+    _print("collector_peak_v", max(np.max(record["outp"]), np.max(record["outn"])))
 
 
 def supplies_from_environment():

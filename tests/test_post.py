@@ -8,7 +8,7 @@ FREQ = 28e9
 SUPPLIES = {"vdd": 1.2, "vcc": 2.0}
 
 
-def write_sweep(folder, pin_dbm, pout_dbm, phase_deg, stage_ma=10.0, x1_peaks=(1.0, 1.1)):
+def write_sweep(folder, pin_dbm, pout_dbm, phase_deg, stage_ma=10.0, x1_peaks=(1.0, 1.1), out_swings=(0.5, 0.6)):
     """One record stepping through the points, 4 settling and 20 measured cycles a point, as the deck writes."""
     per_point = 24 / FREQ
     time = np.linspace(0, len(pin_dbm) * per_point, len(pin_dbm) * 24 * 64 + 1)
@@ -24,8 +24,8 @@ def write_sweep(folder, pin_dbm, pout_dbm, phase_deg, stage_ma=10.0, x1_peaks=(1
         "i_vdd": np.full_like(time, -8e-3),
         "x1a": 0.75 + (x1_peaks[0] - 0.75) * wave,
         "x1b": 0.75 + (x1_peaks[1] - 0.75) * wave,
-        "outp": 2.0 + 0.5 * wave,
-        "outn": 2.0 - 0.6 * wave,
+        "outp": 2.0 + out_swings[0] * wave,
+        "outn": 2.0 - out_swings[1] * wave,
         "x2a": 0.75 + 0.05 * wave,
         "x2b": 0.75 - 0.05 * wave,
     }
@@ -80,6 +80,14 @@ def test_vce_peak_either_half(tmp_path, capsys, peaks):
     write_sweep(tmp_path, pin, pout, np.zeros(8), x1_peaks=peaks)
     post.drive(tmp_path, SUPPLIES)
     assert figures(capsys.readouterr().out)["vce_peak_v"] == pytest.approx(1.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("swings", [(0.5, 0.9), (0.9, 0.5)])
+def test_collector_peak_either_half(tmp_path, capsys, swings):
+    pin, pout = sweep()
+    write_sweep(tmp_path, pin, pout, np.zeros(8), out_swings=swings)
+    post.drive(tmp_path, SUPPLIES)
+    assert figures(capsys.readouterr().out)["collector_peak_v"] == pytest.approx(2.9, abs=1e-6)
 
 
 def test_drive_fails_on_a_missing_record(tmp_path):

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all sp drive plots layout check test signoff clean
+.PHONY: all sp drive plots layout logic flow check test signoff clean
 
 all: sp drive
 
@@ -18,6 +18,13 @@ drive: layout
 # The PNG files in doc/ are made here from the runs above
 plots: all
 	$(PYTHON) -m alyribbonamp.plots $(CORNER)
+
+# LOGIC
+logic:
+	$(SIM) logic
+
+flow:
+	$(SIM) flow
 
 # LAYOUT
 # build/rc_stage.gds is never committed. The picture doc/rc_stage_layout.png is made here with it.

@@ -47,7 +47,7 @@ module sar_trim_tb;
     checks = checks + 1;
     if (!ok) begin
       failures = failures + 1;
-      if (failures <= 40) $display("FAIL at %0t ns: %s", $time, what);
+      if (failures <= 40) $display("FAIL at %t: %s", $realtime, what);
     end
   endtask
 
@@ -144,6 +144,7 @@ module sar_trim_tb;
   int delay_ns;
 
   initial begin
+    $timeformat(-9, 2, " ns", 0);
     #(PERIOD_NS * 2.3) rst_n = 1'b1;
     #1 check(code === 5'd16 && done === 1'b0, "after the first reset: code 16 and done low");
     cycles(4);
@@ -233,6 +234,17 @@ module sar_trim_tb;
           $sformatf("cmp after the deciding edge: code %0d after %0d edges, expected 0", code, taken));
     model.settle_ns = window_ns - 10.0;
 
+    // cmp floating
+    @(negedge clk) begin
+      use_random = 1'b1;
+      random_cmp = 1'bz;
+    end
+    pulse_start;
+    wait_done(taken);
+    check(taken == search_cycles && code === 5'd0,
+          $sformatf("cmp floating: code %0d after %0d edges, expected 0", code, taken));
+    random_cmp = 1'b0;
+
     // random legal inputs, reset pulses among them
     use_random = 1'b1;
     for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
@@ -247,6 +259,7 @@ module sar_trim_tb;
     rst_n = 1'b1;
     start = 1'b0;
     use_random = 1'b0;
+    cycles(3);
     search(model.idac_na(17) + 100, "after the random inputs");
 
     $display("checks = %0d", checks);

@@ -33,6 +33,7 @@ a reference current.
 | cb_bias | `cells/cb_bias.sp` | Vbe multiplier divider for the CB bases |
 | isense | `cells/isense.sp` | CB replicas that hold rep at x1's level, Rs and Rs', comparator |
 | top level | `design/alyribbonamp.sp` | `alyribbonamp` and the part between the baluns, `alyribbonamp_core` |
+| sar_trim | `rtl/sar_trim.sv`, routed by `flow/run.sh` | SystemVerilog SAR of the trim on vdd: MSB first, two-flop synchroniser on cmp, a settling window of `SETTLE_CYCLES` periods (`notes/sar_trim.md`) |
 
 ![rc_stage layout](doc/rc_stage_layout.png)
 
@@ -96,7 +97,9 @@ simulates the amplifier at the typical corner with the stage extracted (S-parame
 sweep, about 20 minutes) and prints its figures. `make test` runs the Python tests. `make check` runs
 the tests and `signoff run` on every configuration in `signoff/`. `make records` reruns the long
 sweeps whose results are kept in `records/`, and `make crossings` the runs at the crossings of the
-ranges; `JOBS="-j 4"` sets their cores. `.ci/run` installs what it needs and runs `make check`,
+ranges; `JOBS="-j 4"` sets their cores. `make logic` runs the SAR's testbench in Icarus, and
+`make flow` routes the SAR with OpenROAD and checks it with the kit's KLayout DRC (a few minutes,
+`NUM_CORES` cores, 2 by default). `.ci/run` installs what it needs and runs `make check`,
 then prints `signoff/pending`.
 
 The project needs these tools on the machine:
@@ -107,10 +110,14 @@ The project needs these tools on the machine:
   failed is listed in `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`; KLayout, Magic and Netgen for the layout.
 - Python 3 with numpy, scipy, scikit-rf, pytest and matplotlib (`requirements.txt`).
+- For the logic: Icarus Verilog (iverilog, vvp), Yosys with its slang front end, OpenROAD and the
+  OpenROAD flow scripts under `$FLOW_HOME` with the ihp-sg13g2 platform, and `$PYTHON_EXE`, a
+  Python with the klayout module for the kit's DRC.
 
 ## Layout of the repository
 
 `cells/` leaf blocks, `layout/` the drawing script of rc_stage, `design/` top level and passives,
+`rtl/` the SAR logic, `tb/` its testbench, `flow/` its OpenROAD flow,
 `benches/` ngspice decks, `alyribbonamp/` the measurements (Python), `signoff/` the sign-off
 configurations and the pending list, `tests/` pytest with its planted faults, `records/` results
 of runs too long for CI, `doc/` the design review and the plots, `notes/` design failures with

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all sp drive plots tables touchstone layout check test signoff clean
+.PHONY: all sp drive plots tables touchstone layout logic flow check test signoff clean
 
 all: sp drive
 
@@ -29,6 +29,13 @@ tables:
 touchstone: layout
 	$(SIM) sp --corner $(ALL_CORNERS)
 	$(PYTHON) -m alyribbonamp.touchstone build/signoff/alyribbonamp.sim.sp/spec/sp build/touchstone
+
+# LOGIC
+logic:
+	$(SIM) logic
+
+flow:
+	$(SIM) flow
 
 # LAYOUT
 # build/rc_stage.gds is never committed. The picture doc/rc_stage_layout.png is made here with it.

@@ -60,15 +60,15 @@ def common_mode(folder):
 DRIVE_VECTORS = ("rfout", "i_vccpa", "i_vcc", "i_vdd", "x1a", "x1b", "outp", "outn", "x2a", "x2b")
 
 
-def read_drive_record(path):
+def read_drive_record(path, vectors=DRIVE_VECTORS):
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-    if table.shape[1] != 2 * len(DRIVE_VECTORS) or table.shape[0] < 16:
-        raise MeasurementError(f"{path}: expected {2 * len(DRIVE_VECTORS)} columns and a whole record")
+    if table.shape[1] != 2 * len(vectors) or table.shape[0] < 16:
+        raise MeasurementError(f"{path}: expected {2 * len(vectors)} columns and a whole record")
     record = {"time": table[:, 0]}
-    for index, name in enumerate(DRIVE_VECTORS):
+    for index, name in enumerate(vectors):
         record[name] = table[:, 2 * index + 1]
     return record
 
@@ -149,6 +149,58 @@ def drive(folder, supplies):
     _print("ampm_deg", measure.ampm(pin_dbm, pout_dbm, phase, op1db - 3.0))
     # The peak counts over the whole record, the settling between points too.
     _print("vce_peak_v", max(np.max(record["x1a"]), np.max(record["x1b"])))
+
+
+# MODEL SWEEP
+
+MODEL_VECTORS = ("rfout", "i_vccpa")
+
+
+def read_ac_gain(path, freq=FREQ):
+    """S21 at freq from a wrdata of v(rfout) in an AC run with 1 V behind 50 ohm and a 50 ohm load."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape != (1, 3) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: expected one row of frequency, real and imaginary part")
+    if abs(table[0, 0] - freq) > 1e-6 * freq:
+        raise MeasurementError(f"{path}: the AC run is not at {freq:g} Hz")
+    return 2 * complex(table[0, 1], table[0, 2])
+
+
+def model_sweep(folder):
+    """Input power, output power and phase of each point of the model bench's drive sweep.
+
+    The phase is the output's against the source's sin(w t), the same reference as S21's in the AC
+    run. The drift is the stage current's change from the first half of the measured cycles to the
+    second, in percent.
+    """
+    points = read_points(folder / "model_points")
+    record = read_drive_record(folder / "model_record", MODEL_VECTORS)
+    pin, pout, phase, drift = [], [], [], []
+    for number, pin_dbm, amplitude, start, stop in points:
+        part = window(record, start, stop)
+        time = part["time"]
+        out = measure.phasor(time, part["rfout"], FREQ)
+        power = measure.available_power(amplitude, LOAD)
+        if abs(measure.dbm(power) - pin_dbm) > 0.01:
+            raise MeasurementError(f"point {int(number)}: the source amplitude does not give {pin_dbm} dBm")
+        start, stop = measure.whole_cycles(time, FREQ)
+        middle = time >= 0.5 * (start + stop)
+        early = measure.mean(time[~middle], part["i_vccpa"][~middle], FREQ)
+        late = measure.mean(time[middle], part["i_vccpa"][middle], FREQ)
+        pin.append(measure.dbm(power))
+        pout.append(measure.dbm(measure.load_power(out, LOAD)))
+        phase.append(np.degrees(np.angle(out / -1j)))
+        drift.append(100 * (late - early) / early)
+    return {"pin_dbm": np.array(pin), "pout_dbm": np.array(pout),
+            "phase_deg": measure.unwrap_deg(phase), "drift_pct": np.array(drift)}
+
+
+def model_files(folder):
+    """The model bench's drive sweep and its S21 at 28 GHz."""
+    return model_sweep(folder), read_ac_gain(folder / "model_ac.txt")
 
 
 def supplies_from_environment():

@@ -273,6 +273,7 @@ def figures(drive, s21, out_dbm=0.0):
         "s21_db": s21_db,
         "phase_err_deg": phase_err,
         "two_tone_pin_dbm": float(power_dbm(tone)),
+        "two_tone_headroom_db": float(np.max(drive["pin_dbm"]) - power_dbm(2 * tone)),
     }
     found.update({f"model_{name}": value for name, value in fitted.parameters().items()})
     found.update(residuals)

@@ -15,8 +15,9 @@ FREQ = 28e9
 
 # SWEEP PLAN
 # Offsets from an input P1dB estimated from the AC gain toward an output P1dB of 4 dBm, which the
-# extracted stage's drive records put at 2.2 to 4.0 dBm. The top points reach 4 to 5 dB of
-# compression, so that the envelope peaks of the two-tone test (6 dBm of peak output) lie inside.
+# extracted stage's drive records put at 2.2 to 4.0 dBm. The top point lies about 3 dB into
+# compression, so that the two-tone test's input envelope, which peaks 6 dB above each tone, stays
+# inside the sweep (printed as two_tone_headroom_db).
 OP1DB_GUESS_DBM = 4.0
 OFFSETS_DB = (-20.0, -9.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0)
 

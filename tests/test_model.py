@@ -195,6 +195,7 @@ def test_figures_of_a_known_sweep():
     assert found["gain_err_db"] == pytest.approx(0.2, abs=1e-4)
     assert found["phase_err_deg"] == pytest.approx(1.0, abs=1e-3)
     assert found["model_op1db_dbm"] == pytest.approx(known().op1db_dbm(), abs=1e-3)
+    assert found["two_tone_headroom_db"] == pytest.approx(PIN_DBM[-1] - found["two_tone_pin_dbm"] - 6.0206, abs=1e-6)
 
 
 def test_figures_gain_error_is_absolute():

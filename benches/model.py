@@ -56,7 +56,7 @@ def deck(header, netlist):
 * One transient steps the tone's amplitude, since ngspice 45 fails a second transient on this circuit.
 venvelope envelope 0 pwl(0 0 1n 0)
 brf src 0 v = v(envelope)*sin(2*pi*{FREQ:g}*time)
-vsmall small src dc 0 ac 1 ; +1 V at rfin side in the AC run, zero in the transient
+vsmall small src dc 0 ac 1 ; this node order keeps S21 its sign; zero in the transient
 rsrc small rfin 50
 rload rfout 0 50
 

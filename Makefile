@@ -56,10 +56,12 @@ RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.tx
 	records/trim_nominal.txt records/trim_rails.txt records/cmp_offset.txt \
 	records/drive_corners.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
+	records/cmp_settle.txt records/cmp_settle_seeds.txt \
 	$(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
 FIGURES_cmp_trip := trip_err_lsb|trip_err_mv|cmp_low|cmp_high
+FIGURES_cmp_settle := settle_up_ns|settle_down_ns|settle_ns|residual_(up|down)_lsb|overdrive_(up|down)_lsb|icmp_vcc_ua|icmp_vdd_ua
 FIGURES_bias_point :=
 FIGURES_sp := code|trim_rail|gain_db|s11_db|k_min|delta_max
 FIGURES_cm := k_min|delta_max|dm_k_min
@@ -73,6 +75,13 @@ records/dac_sweep.txt:
 
 records/cmp_trip.txt:
 	$(RECORD) $@ $(RECORDS_CONFIG) cmp_trip $(ALL_CORNERS) "$(FIGURES_cmp_trip)" --schematic $(JOBS)
+
+records/cmp_settle.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_settle $(ALL_CORNERS) "$(FIGURES_cmp_settle)" --schematic $(JOBS)
+
+# The residual is set from balance, so each seed's offset moves it
+records/cmp_settle_seeds.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) cmp_settle ss_hot,tt "settle_up_ns|settle_down_ns|settle_ns" --samples 20 --schematic $(JOBS)
 
 records/bias_point.txt:
 	$(RECORD) $@ $(RECORDS_CONFIG) bias_point $(ALL_CORNERS) "" --schematic $(JOBS)

@@ -51,21 +51,24 @@ xmb nb nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 * OTA
 * The inputs sit 0.2 V below vcc, so the OTA and its gain stage are hv devices on vcc. The pair's
 * body effect puts its sources near 0.7 V, which leaves the tail room at ss_cold.
-xmt1 tail nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail, two units
-xmt2 tail nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm1 dio iref tail gnd sg13_hv_nmos w=64u l=4u ng=8 as=13p ad=11p ps=80u pd=70u  ; weak inversion, so its gm sets the offset
-xm2 out sense tail gnd sg13_hv_nmos w=64u l=4u ng=8 as=13p ad=11p ps=80u pd=70u
-xm3 dio dio vcc vcc sg13_hv_pmos w=40u l=8u ng=4 as=8.5p ad=6.8p ps=51u pd=41u  ; moderate inversion, half the pair's gm, and Vsg leaves the pair room
-xm4 out dio vcc vcc sg13_hv_pmos w=40u l=8u ng=4 as=8.5p ad=6.8p ps=51u pd=41u
+xmt1 tail nb gnd gnd sg13_hv_nmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26u pd=17.4u  ; tail, sixteen units for the pair's gm
+xmt2 tail nb gnd gnd sg13_hv_nmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26u pd=17.4u
+xmt3 tail nb gnd gnd sg13_hv_nmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26u pd=17.4u
+xmt4 tail nb gnd gnd sg13_hv_nmos w=16u l=8u ng=4 as=4.08p ad=2.72p ps=26u pd=17.4u
+xm1 dio iref tail gnd sg13_hv_nmos w=256u l=2u ng=32 as=46.2p ad=43.5p ps=284u pd=267u  ; weak inversion, wide for gm, 512 um^2 for the offset
+xm2 out sense tail gnd sg13_hv_nmos w=256u l=2u ng=32 as=46.2p ad=43.5p ps=284u pd=267u
+xm3 dio dio vcc vcc sg13_hv_pmos w=160u l=2u ng=16 as=30.6p ad=27.2p ps=186u pd=165u  ; moderate inversion, half the pair's gm, low Vsg for the pair's room, short for a light dio
+xm4 out dio vcc vcc sg13_hv_pmos w=160u l=2u ng=16 as=30.6p ad=27.2p ps=186u pd=165u
 c_tail tail gnd 3f  ; estimated wire load
 c_dio dio gnd 5f  ; estimated wire load
 c_out out gnd 5f  ; estimated wire load
 
 * GAIN STAGE
-* The PMOS copies the mirror and its sink copies half the tail, so the stage trips where the OTA
-* balances and not at a logic threshold.
-xm5 cs out vcc vcc sg13_hv_pmos w=40u l=8u ng=4 as=8.5p ad=6.8p ps=51u pd=41u  ; same as the mirror
-xm6 cs nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one unit, half the tail
+* The PMOS runs at the mirror's current density and length and its sink copies a sixteenth of the
+* tail, so the stage trips where the OTA balances and not at a logic threshold. It is an eighth of
+* the mirror because its gate is the load that the OTA output slews.
+xm5 cs out vcc vcc sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u  ; an eighth of the mirror, same fingers
+xm6 cs nb gnd gnd sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one unit
 c_cs cs gnd 3f  ; estimated wire load
 
 * LEVEL SHIFT TO VDD

@@ -91,9 +91,9 @@ First review
      - A PMOS common-source stage matched to the mirror, then two inverters.
      - Comparator trip over +-3 LSB of Iref at every corner (``records/cmp_trip.txt``): the trip
        lies within 0.0025 LSB of balance (the sweep's step) and cmp reaches 5 uV and vdd. Trip error
-       over 20 fixed seeds at tt and ff_hot (``records/cmp_offset.txt``): sigma 0.56 mV (0.10 and 0.11
-       LSB), largest 0.32 LSB. The cosim case (Iref 1/16 LSB from a code edge) waits for the
-       SystemVerilog SAR.
+       over 20 fixed seeds at tt and ff_hot (``records/cmp_offset.txt``): sigma 0.44 and 0.45 mV
+       (0.077 and 0.086 LSB), largest 0.25 LSB, after the comparator was sped up for T2. The cosim
+       case (Iref 1/16 LSB from a code edge) waits for the SystemVerilog SAR.
    * - R8
      - One 2 pF cap at the CB bases self-resonates near 30 GHz with its feed.
      - minor
@@ -202,8 +202,8 @@ Third review
 ------------
 
 One reviewer hunted what breaks at the limits of the ranges, at errors and at mode changes, from
-the landed netlists and records. The runs below answer each finding. T2 (the comparator in time)
-comes with the SystemVerilog SAR and has not been run.
+the landed netlists and records. The runs below answer each finding. The cosim part of T2 comes
+with the SystemVerilog SAR and has not been run.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +233,15 @@ comes with the SystemVerilog SAR and has not been run.
    * - T2
      - The comparator recovers slowly from overdrive, so a 10 MHz SAR could keep wrong bits.
      - serious
-     - A transient comparator bench and a settling window in the SAR.
-     - Not run: it comes with the SystemVerilog SAR (``sar_trim`` in ``signoff/pending``).
+     - A transient comparator bench, and a faster comparator: a tail of sixteen units, a wider
+       pair of twice the area, a short mirror and a gain stage PMOS of an eighth of the mirror
+       (``notes/isense-comparator-settling.md``). The SAR waits a settling window after each bit.
+     - ``records/cmp_settle.txt``, code 31 to 15 and 0 to 16 with Iref 1/4 LSB from balance at the
+       final code: cmp is right 95 to 160 ns (ss_hot) after the code step, 2.2 to 3.5 us before the
+       change. Over 20 seeds at tt and ss_hot (``records/cmp_settle_seeds.txt``) the worst is 273 ns
+       (ss_hot), since each seed's offset moves the residual. Three 100 ns cycles before the first
+       synchroniser flop cover both. The cosim case waits for the SystemVerilog SAR (``sar_trim`` in
+       ``signoff/pending``).
    * - T3
      - Capacitance-only extraction drops the bus inductance between the devices and the coil and
        balun ports.
@@ -308,7 +315,8 @@ The plan's budget summed assumed terms. The terms below are measured, each in th
      - 1.42% (ss_hot) to 2.18% (ff_cold)
      - ``records/trim_seeds.txt``
    * - comparator trip error, one sigma
-     - 0.10 to 0.11 LSB (about 0.3% of Iq)
+     - 0.077 to 0.086 LSB (about 0.25% of Iq). The 200-seed records below are from the comparator
+       before the change for T2 (0.10 to 0.11 LSB) and were not run again.
      - ``records/cmp_offset.txt``
    * - quantisation: one LSB is 3.2% of code 16, and the search leaves up to one LSB
      - uniform over one LSB, sigma about 0.9%

@@ -83,3 +83,40 @@ def test_mos_carry_junction_areas(cell):
         if re.search(r"\ssg13_[lh]v_[np]mos\b", line):
             for key in ("as=", "ad=", "ps=", "pd="):
                 assert key in line, line
+
+
+# COMPARATOR
+
+def device(cell, name):
+    """The parameters of one instance card as a dict."""
+    for line in cards(ROOT / "cells" / f"{cell}.sp"):
+        words = line.split()
+        if words[0] == name:
+            return dict(word.split("=", 1) for word in words if "=" in word)
+    raise AssertionError(f"{name} not found in {cell}")
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+def test_gain_stage_runs_at_the_mirror_density():
+    mirror, stage = device("isense", "xm3"), device("isense", "xm5")
+    assert stage["l"] == mirror["l"]
+    assert microns(stage["w"]) / int(stage["ng"]) == microns(mirror["w"]) / int(mirror["ng"])
+
+
+def test_sinks_are_whole_units():
+    unit = device("isense", "xmb")
+    for name in ("xm6", "xmt1", "xmt2", "xmt3", "xmt4"):
+        sink = device("isense", name)
+        assert sink["l"] == unit["l"], name
+        assert microns(sink["w"]) / int(sink["ng"]) == microns(unit["w"]), name
+
+
+def test_settle_bench_adds_no_source():
+    text = (ROOT / "benches" / "cmp_settle.sp").read_text()
+    netlist = text.split(".control")[0].splitlines()[1:]
+    lines = [line for line in netlist if line.strip() and not line.startswith("*")]
+    assert ".include benches/harness.inc" in lines
+    assert not [line for line in lines if line[0].lower() in "vibefghsw"]

@@ -43,45 +43,25 @@ through them, CB devices and their decoupling above). DRC, LVS and the capacitan
 
 ## Results
 
-Figures from `signoff run` on both configurations (the run that `make check` and CI make) on the
-commit that carries this table. rc_stage is drawn: every RF row (S-parameters, drive) runs the
-extracted stage (capacitance only) with the bus inductances in the lumped passives; the bias blocks
-(bias_dac, cb_bias, isense) are schematic, so the DC rows run on the schematic of those blocks.
-"Worst" is the worst value over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot), and over
-20 fixed mismatch seeds a corner for iq_trim.
+The table is made by `make tables` from the `values.csv` of `signoff run signoff/alyribbonamp.toml`
+(the run that `make check` and CI make), on the commit named in its first line. A cell gives the
+value at that corner, or the least and greatest value with the count of runs where the row has
+mismatch seeds. The netlist column says what each figure was simulated on: rc_stage extracted
+(capacitance only, with the bus inductances in the lumped passives) for every RF row, the schematic
+of the bias blocks for the DC rows, the AM-AM/AM-PM model (fitted per corner to the extracted
+stage) for model_gain and imd3, the RTL in Icarus for sar_logic and the routed logic for the flow
+rows. `doc/datasheet.md` carries the same table with the design around it.
 
-| row | netlist | limit | tt | worst, where | met |
-|---|---|---|---|---|---|
-| gain_28g of `signoff/rc_stage.toml` (its sp bench: the amplifier with rc_stage drawn) | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |
-| gain_28g_tt | extracted | >= 6 dB | 19.21 dB | | yes |
-| op1db_tt | extracted | >= 6 dBm | 4.03 dBm | | no, pending |
-| gain_28g | extracted | >= 6 dB | 19.21 dB | 13.96 dB (ss_hot) | yes |
-| op1db | extracted | >= 6 dBm | 4.03 dBm | 2.25 dBm (ss_hot) | no, pending |
-| pae_peak | extracted | >= 15 % | 18.5 % | 13.7 % (ss_hot) | no, pending |
-| ampm | extracted | <= 3 deg | 0.73 deg | 1.12 deg (ss_cold) | yes |
-| vce_lower_peak | extracted | <= 1.5 V | 1.01 V | 1.05 V (ff_cold) | yes |
-| k_dm | extracted | >= 1 | 4.75 | 3.17 (ff_cold) | yes |
-| delta_dm | extracted | <= 1 | 0.916 | 0.933 (ff_cold) | yes |
-| k_cm | extracted | >= 1 | 2.10 | 1.63 (ff_cold) | yes |
-| delta_cm | extracted | <= 1 | 0.866 | 0.871 (ss_cold) | yes |
-| s11 (stretch) | extracted | <= -10 dB | -12.09 dB | -10.48 dB (ss_hot) | yes |
-| iq_trim | extracted stage, schematic bias | 12.88 to 15.12 mA | 13.49 to 14.47 mA | 13.17 mA (ff_cold) to 14.51 mA (ff_hot) | yes |
-| iq_pretrim (reported) | extracted stage, schematic bias | | 14.21 mA | 13.14 mA (ss_hot) to 15.11 mA (ff_hot) | |
-| pq_total | extracted stage, schematic bias | <= 60 mW | 56.8 mW | | yes |
-| bias_loop_pm | schematic (bias_dac) | >= 45 deg | 68.9 deg | 63.8 deg (ff_cold) | yes |
-| startup_iq | extracted stage, schematic bias | 10.5 to 17.5 mA | 14.21 mA | 13.14 mA (ss_hot) to 15.11 mA (ff_hot) | yes |
-| model_gain, imd3 (stretch), sar_logic, sar_cosim, flow_setup, flow_hold, flow_violations | | | | | not built yet |
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from not yet run -->
+<!-- end of electrical table -->
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a
 replica ballast drawn short) is caught by LVS. Every item not met stands in `signoff/pending` with
 its reason, so the run ends in `SIGNOFF OPEN`. The output P1dB and the peak PAE were met on the
 schematic (6.37 dBm and 25.0% at ss_hot) and are not met on the extracted stage: four attempts are
 kept in `notes/rc_stage-extracted-retune.md`. The long runs behind the design review
-(`doc/design_review.rst`) are kept in `records/`, each naming the make target that made it, among
-them the 200-seed trim records, the crossings of the ranges and the bus-inductance record. The plots
-`doc/sparams_tt.png` and `doc/drive_tt.png` are made by `python3 -m alyribbonamp.plots tt` (what
-`make plots` runs after its sp and drive runs) from the sp and drive runs at tt on the extracted
-stage.
+(`doc/design_review.rst`) are kept in `records/`, each naming the make target that made it. The
+plots in `doc/` are made by `make plots` from the same runs as the table.
 
 ## Use
 

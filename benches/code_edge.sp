@@ -1,4 +1,4 @@
-alyribbonamp reference current at the edge between codes 15 and 16
+alyribbonamp reference current at the edge below a code
 .include design/passives.sp
 .include design/alyribbonamp.sp
 .include benches/harness.inc
@@ -9,38 +9,50 @@ rload rfout 0 50
 
 xdut rfin rfout vccpa vcc vdd 0 d4 d3 d2 d1 d0 iref cmp alyribbonamp
 
+* EDGE
+* The search ends at edge_code or above when Iref exceeds the balance current at edge_code (cmp = 1
+* there), and below it otherwise. The balance is the Iref that brings Rs' to the sense node's
+* voltage. The source only carries the parameter into the control section.
+.param edge_code=24
+vedge edge_code 0 dc {edge_code}
+redge edge_code 0 1meg
+
 .control
-* The search ends at 16 or above when Iref exceeds the balance current at code 16 (cmp = 1 there),
-* and at 15 or below otherwise. The balance is Iref that brings Rs' to the sense node's voltage.
 op
 let vhigh = v(vdd)
 let rref = (v(vcc) - v(iref))/0.875m
+let code = v(edge_code)
 set vhigh = "$&vhigh"
 set rref = "$&rref"
-
-* CODE 15
-alter vd3 dc = $vhigh
-alter vd2 dc = $vhigh
-alter vd1 dc = $vhigh
-alter vd0 dc = $vhigh
-op
-let ibal = 1e6*(v(vcc) - v(xdut.xcore.xsense.sense))/$rref
-set ibal15 = "$&ibal"
-
-* CODE 16
-alter vd4 dc = $vhigh
-alter vd3 dc = 0
-alter vd2 dc = 0
-alter vd1 dc = 0
-alter vd0 dc = 0
-op
-let ibal = 1e6*(v(vcc) - v(xdut.xcore.xsense.sense))/$rref
-set ibal16 = "$&ibal"
-
-* Currents in uA here, since $& keeps six digits
+set code = "$&code"
 setplot const
-let edge_ma = 1e-3*$ibal16
-let lsb_ma = 1e-3*($ibal16 - $ibal15)
+let edge_code = $code
+let lower_code = edge_code - 1
+echo "edge_code = $&edge_code"
+
+* BALANCE AT THE CODE BELOW AND AT THE EDGE CODE
+* Currents in uA, since $& keeps six digits
+foreach step 0 1
+  setplot const
+  let target = lower_code + $step
+  let bit4 = floor(target/16)
+  let bit3 = floor(target/8) - 2*floor(target/16)
+  let bit2 = floor(target/4) - 2*floor(target/8)
+  let bit1 = floor(target/2) - 2*floor(target/4)
+  let bit0 = target - 2*floor(target/2)
+  alter vd4 dc = $&bit4*$vhigh
+  alter vd3 dc = $&bit3*$vhigh
+  alter vd2 dc = $&bit2*$vhigh
+  alter vd1 dc = $&bit1*$vhigh
+  alter vd0 dc = $&bit0*$vhigh
+  op
+  let ibal = 1e6*(v(vcc) - v(xdut.xcore.xsense.sense))/$rref
+  set ibal_{$step} = "$&ibal"
+end
+
+setplot const
+let edge_ma = 1e-3*$ibal_1
+let lsb_ma = 1e-3*($ibal_1 - $ibal_0)
 let above_ma = edge_ma + lsb_ma/16
 let below_ma = edge_ma - lsb_ma/16
 echo "edge_ma = $&edge_ma"

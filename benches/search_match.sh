@@ -10,14 +10,12 @@ config=signoff/alyribbonamp.toml
 
 {
   echo "# made by: make $record, which runs benches/search_match.sh: signoff sim $config trim and cosim"
-  echo "# --corner $corners --samples 0 and --samples $samples $* (DC and a transient from the supply ramp;"
-  echo "# rc_stage extracted for cosim, schematic for trim: capacitance moves no operating point)"
+  echo "# --corner $corners --schematic --samples 0 and --samples $samples $*. Both run the schematic, so that a"
+  echo "# sample draws the same mismatch in both decks (the extracted stage orders its devices otherwise)."
   for run in 0 "$samples"; do
-    signoff sim $config trim --corner $corners --samples "$run" --schematic "$@" > /dev/null 2>&1
-    trim_status=$?
-    signoff sim $config cosim --corner $corners --samples "$run" "$@" > /dev/null 2>&1
-    cosim_status=$?
-    echo "## --samples $run (trim exit $trim_status, cosim exit $cosim_status)"
+    echo "## --samples $run"
+    signoff sim $config trim --corner $corners --samples "$run" --schematic "$@" 2>&1 | grep "^row "
+    signoff sim $config cosim --corner $corners --samples "$run" --schematic "$@" 2>&1 | grep "^row "
     same=0 differ=0
     for log in build/signoff/alyribbonamp.sim.trim/spec/trim/*/run.log; do
       name=$(basename "$(dirname "$log")")

@@ -92,8 +92,12 @@ First review
      - Comparator trip over +-3 LSB of Iref at every corner (``records/cmp_trip.txt``): the trip
        lies within 0.0025 LSB of balance (the sweep's step) and cmp reaches 5 uV and vdd. Trip error
        over 20 fixed seeds at tt and ff_hot (``records/cmp_offset.txt``): sigma 0.44 and 0.45 mV
-       (0.077 and 0.086 LSB), largest 0.25 LSB, after the comparator was sped up for T2. The cosim
-       case (Iref 1/16 LSB from a code edge) waits for the SystemVerilog SAR.
+       (0.077 and 0.086 LSB), largest 0.25 LSB, after the comparator was sped up for T2. The RTL
+       reads cmp as 1 only when it is exactly 1, and the cosim bench passes cmp to it through a
+       bridge that gives x between 0.3 and 0.7 vdd and fails on an unknown code bit or no done. In
+       ``records/cosim_cases.txt`` (the cosim bench from the supply ramp, rc_stage extracted) Iref
+       lies 1/16 LSB above and below the edges below codes 8 and 24 at every corner: all 20 runs end
+       on the code below the edge or on the edge code as expected, with done and no unknown bit.
    * - R8
      - One 2 pF cap at the CB bases self-resonates near 30 GHz with its feed.
      - minor
@@ -107,13 +111,21 @@ First review
    * - R9
      - The flow bench printed figures that no locked row reads.
      - minor
-     - The flow bench will print violations.
-     - Not built yet: the flow is listed in signoff/pending.
+     - The flow bench prints ``violations``, the routing DRC count and the kit's KLayout DRC count
+       of the routed GDS together.
+     - ``signoff sim signoff/alyribbonamp.toml flow`` (the flow bench of the CI run): 0 violations,
+       setup slack 78.6 ns at the slow corner and hold slack 0.136 ns at the fast corner with the
+       5% derate, 95 cells (``notes/sar_trim.md``).
    * - R10
      - Measurement faults against spec rows would rerun the drive sweep at every corner.
      - minor
-     - The measurement faults run the measurement's pytest files.
-     - The two measurement faults run the pytest files and take 4 s in CI.
+     - The measurement faults run the measurement's pytest files. The circuit faults aim at short
+       benches: the compensation slip at the loop bench (bias_loop_pm), the swapped coil crossing
+       at the sp bench (k_dm), and the logic slip at the logic bench (sar_logic).
+     - The two measurement faults run the pytest files and take a few seconds. The crossing fault
+       reruns the sp bench at the five corners (32 s in ``signoff run --only faults``), and its copy
+       moves the model bench's figures at tt (model gain 17.93 against 19.16 dB, OP1dB 5.13 against
+       4.13 dBm, small-signal phase 156.5 against -1.9 deg).
    * - R11
      - A ballast scaled by the count of emitters it feeds does not degenerate like the stage's
        separate ballasts, so the stage-to-replica ratio moves with the ballast drop.
@@ -202,8 +214,7 @@ Third review
 ------------
 
 One reviewer hunted what breaks at the limits of the ranges, at errors and at mode changes, from
-the landed netlists and records. The runs below answer each finding. The cosim part of T2 comes
-with the SystemVerilog SAR and has not been run.
+the landed netlists and records. The runs below answer each finding.
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +239,9 @@ with the SystemVerilog SAR and has not been run.
        devices with wcs passives); the two passives crossings lie outside 16 +- 3. 200 fixed seeds a
        corner at ss_hot, ss_cold, ff_cold and ff_hot (``records/trim_seeds.txt``): codes 10 to 22,
        none at a rail; at the two supply crossings (``records/trim_seeds_crossings.txt``)
-       codes 10 to 21,
-       none at a rail.
+       codes 10 to 21, none at a rail. With the SystemVerilog logic in the cosim bench, Iref far
+       below and above the range (0.3 and 2.0 mA at ss_hot and ff_hot, ``records/cosim_cases.txt``)
+       ends at code 0 and code 31 with done asserted and no unknown bit.
    * - T2
      - The comparator recovers slowly from overdrive, so a 10 MHz SAR could keep wrong bits.
      - serious
@@ -239,9 +251,12 @@ with the SystemVerilog SAR and has not been run.
      - ``records/cmp_settle.txt``, code 31 to 15 and 0 to 16 with Iref 1/4 LSB from balance at the
        final code: cmp is right 95 to 160 ns (ss_hot) after the code step, 2.2 to 3.5 us before the
        change. Over 20 seeds at tt and ss_hot (``records/cmp_settle_seeds.txt``) the worst is 273 ns
-       (ss_hot), since each seed's offset moves the residual. Three 100 ns cycles before the first
-       synchroniser flop cover both. The cosim case waits for the SystemVerilog SAR (``sar_trim`` in
-       ``signoff/pending``).
+       (ss_hot), since each seed's offset moves the residual. The RTL's window, SETTLE_CYCLES = 4
+       (400 ns from the code change to the first synchroniser flop), leaves 127 ns over that worst
+       seed, and a search takes 30 cycles. In the cosim bench the logic picks the nutmeg search's
+       code at every corner (``records/search_match.txt``), and at 1/16 LSB from the edges below
+       codes 8 and 24, just after 8 LSB of the opposite sign, it ends on the expected code at every
+       corner (``records/cosim_cases.txt``).
    * - T3
      - Capacitance-only extraction drops the bus inductance between the devices and the coil and
        balun ports.

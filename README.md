@@ -1,12 +1,13 @@
 # alyribbonamp
 
 alyribbonamp is a 28 GHz differential cascode power amplifier on IHP SG13G2, hard IP for the
-transmit path of a 28 GHz IoT radio. Each half has sixteen npn13G2 common-emitter devices under a
-common-base pair on a 2.0 V supply. The interstage coils of the two halves cross and couple (the
+transmit path of a 28 GHz IoT radio. Each half has sixteen npn13G2 common-emitter devices under ten
+common-base devices on a 2.0 V supply. The interstage coils of the two halves cross and couple (the
 ribbon cell), so that their mutual inductance restores the impedance that the lower devices'
 output capacitance takes and keeps AM-PM flat. Lumped baluns match both ends to 50 ohm. A 14 mA
-quiescent current is set by a 5-bit bias DAC that a successive-approximation search trims against
-a reference current.
+quiescent current is set by a 5-bit bias DAC that a successive-approximation logic block
+(SystemVerilog) trims against a reference current after power-up. `doc/datasheet.md` describes
+the design, its ports, the trim and every figure.
 
 ```
                                                                 vccpa (centre tap, 2.0 V)
@@ -16,13 +17,14 @@ a reference current.
         +----------+ inn  |  replica: 12 x Nx1 a half (rep) | outn +-----------+
                           +--+------+---x1a x1b x2a x2b--+--+
                              | vbce |   ribbon_coils     | vcb    (gcba, gcbb: 23 pH to ground)
-   d4..d0 +----------+       |      |   (crossed, k)     |   +---------+
-  ------->| bias_dac |-------+      rep                  +---| cb_bias |
-          +----------+       vbce   |                        +---------+
-                                    v
-   cmp    +--------------------------------------------+
-  <-------| isense: CB replicas, Rs, Rs', OTA          |<--- iref (bench reference, 0.875 mA)
-          +--------------------------------------------+
+          +----------+       |      |   (crossed, k)     |   +---------+
+     +--->| bias_dac |-------+      rep                  +---| cb_bias |
+     |    +----------+       vbce   |                        +---------+
+     | d4..d0                       v
+  +--+-------+   cmp   +--------------------------------------------+
+  | sar_trim |<--------| isense: CB replicas, Rs, Rs', comparator    |<--- iref (0.875 mA)
+  +----------+         +--------------------------------------------+
+   clk rst_n start done
 ```
 
 | block | file | what it holds |
@@ -34,6 +36,7 @@ a reference current.
 | isense | `cells/isense.sp` | CB replicas that hold rep at x1's level, Rs and Rs', comparator |
 | top level | `design/alyribbonamp.sp` | `alyribbonamp` and the part between the baluns, `alyribbonamp_core` |
 | sar_trim | `rtl/sar_trim.sv`, routed by `flow/run.sh` | SystemVerilog SAR of the trim on vdd: MSB first, two-flop synchroniser on cmp, a settling window of `SETTLE_CYCLES` periods (`notes/sar_trim.md`) |
+| AM-AM/AM-PM model | `alyribbonamp/model.py`, fitted by `benches/model.py` | memoryless Rapp AM-AM with a Saleh-type AM-PM, fitted at each corner to the extracted stage's own drive sweep; small-signal gain, Pout and phase against Pin, two-tone IMD3 |
 
 ![rc_stage layout](doc/rc_stage_layout.png)
 
@@ -79,8 +82,11 @@ the tests and `signoff run` on every configuration in `signoff/`. `make records`
 sweeps whose results are kept in `records/`, and `make crossings` the runs at the crossings of the
 ranges; `JOBS="-j 4"` sets their cores. `make logic` runs the SAR's testbench in Icarus, and
 `make flow` routes the SAR with OpenROAD and checks it with the kit's KLayout DRC (a few minutes,
-`NUM_CORES` cores, 2 by default). `.ci/run` installs what it needs and runs `make check`,
-then prints `signoff/pending`.
+`NUM_CORES` cores, 2 by default). After `make check`, `make plots` redraws the PNG files in `doc/`
+and `make tables` rewrites the electrical tables of this page and of `doc/datasheet.md` from its
+runs (`RUNS=` names another run's folder, `RUN_NAME=` the run). `make touchstone` writes the
+S-parameters of every corner to `build/touchstone/` (never committed). `.ci/run` installs what it
+needs and runs `make check`, then prints `signoff/pending`.
 
 The project needs these tools on the machine:
 
@@ -98,7 +104,8 @@ The project needs these tools on the machine:
 
 `cells/` leaf blocks, `layout/` the drawing script of rc_stage, `design/` top level and passives,
 `rtl/` the SAR logic, `tb/` its testbench, `flow/` its OpenROAD flow,
-`benches/` ngspice decks, `alyribbonamp/` the measurements (Python), `signoff/` the sign-off
+`benches/` ngspice decks, `alyribbonamp/` the measurements, the AM-AM/AM-PM model and the plot and
+table generators (Python), `signoff/` the sign-off
 configurations and the pending list, `tests/` pytest with its planted faults, `records/` results
-of runs too long for CI, `doc/` the design review and the plots, `notes/` design failures with
-their cause and fix.
+of runs too long for CI, `doc/` the datasheet, the design review and the plots, `notes/` design
+failures with their cause and fix.

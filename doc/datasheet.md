@@ -1,0 +1,215 @@
+# alyribbonamp datasheet
+
+alyribbonamp is a 28 GHz differential cascode power amplifier for the transmit path of a 28 GHz IoT
+radio, delivered as hard IP on IHP SG13G2. It takes a 50 ohm single-ended input and drives a 50 ohm
+single-ended load through lumped baluns. Each half has sixteen npn13G2 common-emitter devices under
+ten common-base devices on a 2.0 V supply. A crossed, coupled interstage (the ribbon cell) sits
+between the lower and upper devices. The quiescent current of 14 mA is set by a 5-bit bias DAC,
+which an on-chip successive-approximation logic block trims against a reference current after
+power-up.
+
+## Block diagram
+
+```
+                                                                vccpa (centre tap, 2.0 V)
+  rfin  +----------+ inp  +---------------------------------+ outp +-----------+  rfout
+ 50 ohm-| balun_in |------| rc_stage  CE: 16 x Nx1 a half   |------| balun_out |- 50 ohm
+        |          |------|           CB: 10 x Nx1 a half   |------|           |
+        +----------+ inn  |  replica: 12 x Nx1 a half (rep) | outn +-----------+
+                          +--+------+---x1a x1b x2a x2b--+--+
+                             | vbce |   ribbon_coils     | vcb    (gcba, gcbb: 23 pH to ground)
+          +----------+       |      |   (crossed, k)     |   +---------+
+     +--->| bias_dac |-------+      rep                  +---| cb_bias |
+     |    +----------+       vbce   |                        +---------+
+     | d4..d0                       v
+  +--+-------+   cmp   +--------------------------------------------+
+  | sar_trim |<--------| isense: CB replicas, Rs, Rs', comparator    |<--- iref (0.875 mA)
+  +----------+         +--------------------------------------------+
+   clk rst_n start done
+```
+
+| block | what it holds |
+|---|---|
+| rc_stage (drawn) | 2 x 16 CE devices, each with its own 26 kohm rppd ballast and 75 fF input cap; 2 x 12 replica emitters spread through the same rows; 2 x 10 CB devices with split base decoupling |
+| ribbon_coils, baluns, damping (lumped, outside the drawn core) | coupled coils with a Q of 12 at 28 GHz, the drawn buses' estimated inductance, common-mode damping at x1 and at the ports |
+| bias_dac | unit current (the Vgs of a weak-inversion NMOS over an rppd, plus a PTAT part), 5-bit binary sg13_lv DAC, fold to vcc, ballasted mirror diode that sets vbce |
+| cb_bias | Vbe multiplier divider with cap_cmim decoupling for the CB bases |
+| isense | CB replicas holding the replica's collector at x1's level, Rs (200 mV at the replica's current), Rs' on iref, five-transistor OTA comparator with a matched gain stage |
+| sar_trim | SystemVerilog successive-approximation logic on vdd |
+
+## Ribbon-cell interstage
+
+Between each lower device's collector (x1) and its upper device's emitter (x2) sits a series coil
+that resonates out the capacitance of the collectors, the CB emitters and the buses at x1 and x2.
+The coils of the two halves cross and couple with k = 0.4, so that the differential current flows
+through both in the same sense. The differential mode therefore sees
+L (1 + k), 73.5 pH from two 52.5 pH coils, while the common mode (the even harmonics of the
+collector current) sees L (1 - k), 31.5 pH. A smaller coil gives the differential inductance that the
+interstage needs, and the even harmonics see a low impedance at x1, where a 200 fF pair and a 2 ohm
+rppd at the coils' midpoint damp the common mode.
+
+The record `records/ribbon_coupling.txt` (`make records/ribbon_coupling.txt`, extracted stage)
+compares the coils as designed with the same coils uncoupled, once at the designed differential
+inductance (73.5 pH each, no coupling) and once at the designed coil (52.5 pH each, no coupling):
+
+| interstage | corner | S21 | OP1dB | peak PAE | AM-PM |
+|---|---|---|---|---|---|
+| ribbon cell, 52.5 pH, k 0.4 (design) | tt | 19.21 dB | 4.03 dBm | 18.5 % | 0.73 deg |
+| uncoupled, 73.5 pH (equal L_dm) | tt | 19.21 dB | 3.54 dBm | 14.3 % | 0.96 deg |
+| uncoupled, 52.5 pH (equal L) | tt | 19.82 dB | 3.45 dBm | 15.5 % | 0.34 deg |
+| ribbon cell, 52.5 pH, k 0.4 (design) | ff_hot | 20.23 dB | 3.73 dBm | 18.7 % | 0.28 deg |
+| uncoupled, 73.5 pH (equal L_dm) | ff_hot | 20.23 dB | 2.97 dBm | 13.6 % | 0.55 deg |
+| uncoupled, 52.5 pH (equal L) | ff_hot | 20.25 dB | 3.37 dBm | 15.6 % | 1.15 deg |
+
+At equal differential inductance the small-signal response is the same to the last digit, because
+the balanced circuit never excites the common mode. Under drive the coupled coils give 0.5 to 0.8 dB
+more output P1dB, 4 to 5 points more PAE and less AM-PM, because the even-harmonic current sees
+31.5 pH instead of 73.5 pH. The uncoupled 52.5 pH coil tunes x1 above 28 GHz: it keeps some of the
+gain but loses 0.4 to 0.6 dB of P1dB and 3 points of PAE, and its AM-PM at ff_hot is four times the
+design's.
+
+## Breakdown and the cascode bias
+
+The upper (common-base) devices' collectors swing around vccpa, above the npn13G2's 1.6 V BVceo.
+BVceo is the limit of a device whose base is open, where the avalanche current at the collector
+junction flows into the base and is multiplied by the current gain. The upper devices' bases are
+held at a low impedance instead. cb_bias sets vcb from a divider of a few hundred ohms with 2.4 pF of
+cap_cmim, each half's bases are fed from it through 230 ohm, and in rc_stage each half's bases have
+eight 385 fF cap_cmim returned on their own port (gcba, gcbb), a few ohms at 28 GHz with the return's
+inductance. The avalanche current then leaves through the base, and the collector can swing
+toward the collector-base breakdown.
+
+The lower (common-emitter) devices' bases are fed through 26 kohm ballasts, a high impedance at DC,
+so BVceo applies to them. The cascode node x2 sits between 0.69 and 0.81 V over the corners
+(`records/bias_point.txt`), because cb_bias tracks the stage's Vbe, and the interstage swing is kept
+small (omega L_dm I_peak near 0.16 V). The lower
+devices' Vce then stays below 1.5 V peak over the whole drive sweep at every corner (the row
+vce_lower_peak below).
+
+## Ports and supplies
+
+The analog macro is `alyribbonamp` (`design/alyribbonamp.sp`), and the logic block `sar_trim`
+(`rtl/sar_trim.sv`) drives its DAC bits from the comparator's output.
+
+| port | block | direction | level | use |
+|---|---|---|---|---|
+| rfin | alyribbonamp | input | RF | 50 ohm single-ended input, the balun's other end on gnd |
+| rfout | alyribbonamp | output | RF | 50 ohm single-ended output |
+| vccpa | alyribbonamp | supply | 1.9 to 2.1 V | output balun centre tap, the stage's collector supply (14 mA) |
+| vcc | alyribbonamp | supply | 1.9 to 2.1 V | bias: DAC fold and mirror, cb_bias, replica and comparator |
+| vdd | both | supply | 1.08 to 1.32 V | DAC gates, comparator output, logic |
+| gnd | both | ground | | emitters, balun returns, logic |
+| iref | alyribbonamp | input | about vcc - 0.2 V | reference current of 0.875 mA drawn out of the pin |
+| d4..d0 | alyribbonamp | input | vdd logic | DAC code from sar_trim's code[4:0] |
+| cmp | alyribbonamp | output | vdd logic | 1 while the replica current is below the reference |
+| clk | sar_trim | input | vdd logic | 10 MHz |
+| rst_n | sar_trim | input | vdd logic | asynchronous reset, active low, released through two flip-flops |
+| start | sar_trim | input | vdd logic | a rising edge starts a trim |
+| done | sar_trim | output | vdd logic | high from the end of a trim to the next start |
+
+The operating range is -20 to 85 C. The supplies may come up in either order (the row startup_iq
+holds for both orders and for 10 ns and 10 us ramps).
+
+## Trim sequence
+
+After reset the logic holds the DAC at mid code 16, so the stage idles near 14 mA before any trim
+(the row iq_pretrim, and startup_iq from a supply ramp). The sequence is:
+
+1. Bring up vcc, vccpa and vdd, with the reference current flowing, and hold rst_n low.
+2. Release rst_n once the supplies have settled. The logic leaves reset on the second clock edge.
+3. Raise start. The logic tries each bit from the MSB down, keeps it when cmp is 1 and clears it
+   otherwise.
+4. done rises 30 clock periods (3.0 us at 10 MHz) after the edge that took start. The code holds
+   until the next start, and a new rising start trims again.
+
+Each bit waits SETTLE_CYCLES periods before the comparator is sampled, then passes two flip-flops.
+SETTLE_CYCLES is 4, so the comparator has 400 ns after each code change. The comparator's
+transient bench (`records/cmp_settle.txt`) steps the code from 16 LSB of overdrive of the opposite
+sign to a residual of 1/4 LSB: cmp comes right within 95 to 160 ns at the five corners, and within
+273 ns over 20 mismatch seeds at tt and ss_hot (`records/cmp_settle_seeds.txt`).
+
+The cosim bench runs the RTL in Icarus through ngspice's d_cosim against the transistor bias blocks
+and the extracted stage, from vcc and vdd ramping up from zero, with a 10 MHz clock of 2 ns edges
+through 50 ohm. The logic leaves reset at 2.5 us, takes start at 3.05 us and raises done at
+6.05 us at every corner (row sar_cosim). It picks the same code as the nutmeg search of the RF
+benches at every corner (`records/search_match.txt`), and with Iref 1/16 LSB on either side of the
+edges below codes 8 and 24 it ends on the expected code at every corner (`records/cosim_cases.txt`).
+
+The logic is routed by the kit's stock OpenROAD flow (`flow/run.sh`, the flow bench of CI) at
+10 MHz, repaired and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5%
+derate: 95 standard cells in 1607.6 um2, with no routing or KLayout DRC violation. The slacks are
+the rows flow_setup and flow_hold of the table. `notes/sar_trim.md` describes the logic and its
+testbench.
+
+## Quiescent current before and after trim
+
+Before trim the DAC sits at code 16, and the stage current follows process and temperature: the
+row iq_pretrim gives @IQPRE@ with no mismatch. The trim brings the nominal current to @IQNOM@
+(`records/trim_nominal.txt`). With mismatch, the CI run's 20 fixed seeds a corner give the iq_trim
+range of the table below, and the 200-seed records (`records/trim_seeds.txt`,
+`records/trim_seeds_crossings.txt`) give a mean +- 3 sigma of @IQ3S@. The plot `iq_trim.png` below
+shows the current of each seed before and after trim. The budget behind these figures is in
+`doc/design_review.rst`.
+
+## Electrical characteristics
+
+Every figure comes from `signoff run signoff/alyribbonamp.toml`, the run of CI, on the netlist that
+its last column names. The limits are the specification's. Cells with mismatch seeds give the least
+and greatest value over the seeds, with their count.
+
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from not yet run -->
+<!-- end of electrical table -->
+
+The stage alone has its own configuration, `signoff/rc_stage.toml` (DRC, LVS, extraction and the
+gain row on the extracted stage), which ends in SIGNOFF PASS.
+
+## What is not met
+
+- The output P1dB (rows op1db_tt and op1db, at least 6 dBm) and with it the peak PAE (pae_peak, at
+  least 15%) are not met on the extracted stage. Both were met on the schematic (6.37 dBm and
+  25.0% at ss_hot). The capacitance that the drawing adds at x1, and the common-mode damping that
+  x1 then needs, take 2 to 4 dB of output P1dB. Four attempts are recorded in
+  `notes/rc_stage-extracted-retune.md`, and the next step is a common-mode damping of x1 that the
+  differential mode does not see, or a smaller drawn x1.
+- The stretch row imd3 (-30 dBc) is missed. At 0 dBm a tone the two-tone envelope peaks 6 dB above
+  each tone, past the output P1dB, so it follows the open P1dB rows.
+- Two budgets of the plan stay listed in `signoff/pending`: the x2 window of 0.75 +- 0.05 V
+  (0.694 to 0.812 V) and the Iq budget with a 0.5 K warmer stage added to the seed runs.
+
+## Curves
+
+![S-parameters](sparams.png)
+
+![Drive sweep](drive.png)
+
+![Quiescent current over the seeds](iq_trim.png)
+
+![rc_stage layout](rc_stage_layout.png)
+
+The plots are made by `make plots` from the same runs as the table: S-parameters from the sp bench,
+the drive sweep from the drive bench (eight single-tone transients at 28 GHz) and Iq from the trim
+bench's 20 seeds a corner. `make touchstone` writes each corner's S-parameters to
+`build/touchstone/` as Touchstone files.
+
+## Behavioural model
+
+`alyribbonamp/model.py` maps the input envelope to the output with Rapp's AM-AM form and a
+Saleh-type AM-PM,
+
+    A(r) = G r / (1 + (G r / A_s)^(2p))^(1/(2p))
+    Phi(r) = phi_0 + alpha u^2 / (1 + beta u^2),   u = G r / A_s
+
+with the small-signal gain G, the output saturation A_s, the smoothness p and the phase terms fitted
+at each corner. The model bench runs the trim, an AC run at 28 GHz and its own eight-point drive
+transient of the extracted stage, fits the model and gives the two-tone IMD3 (two tones 100 MHz
+apart at 0 dBm each at the output) from the fitted model.
+
+Fitted at each corner by the model bench of the CI run:
+
+@MODELTABLE@
+
+The model's small-signal gain lies within 0.5 dB of the transistors' S21 at every corner (row
+model_gain). Its OP1dB lies about 0.1 dB above the drive bench's, because the model bench settles
+each point for 2 ns instead of 8 ns. The model is memoryless, so it carries no bias drift under
+drive and no frequency response beyond 28 GHz. `notes/model-transient-step.md` gives the reason
+for its time step.

@@ -292,9 +292,9 @@ the landed netlists and records. The runs below answer each finding.
        with their bases at vcb hold the replica's collector (rep) near x1's level whatever vdd.
      - 200 fixed seeds at fast, 85 C, vdd 1.08 V and at slow, -20 C, vdd 1.32 V
        (``records/trim_seeds_crossings.txt``): at fast, 85 C, vdd 1.08 V the codes run from
-       10 to 18 and Iq after trim has mean 14.02 mA, sigma 2.41%, mean +- 3 sigma 13.01-15.03 mA;
-       at slow, -20 C, vdd 1.32 V the codes run from 14 to 21 and Iq has mean 14.04 mA, sigma 1.95%,
-       mean +- 3 sigma 13.22-14.87 mA. Each equals its corner at the other vdd (ff_hot and ss_cold
+       10 to 18 and Iq after trim has mean 14.03 mA, sigma 2.32%, mean +- 3 sigma 13.06-15.01 mA;
+       at slow, -20 C, vdd 1.32 V the codes run from 14 to 21 and Iq has mean 14.04 mA, sigma 1.97%,
+       mean +- 3 sigma 13.21-14.87 mA. Each equals its corner at the other vdd (ff_hot and ss_cold
        in ``records/trim_seeds.txt``) to within 0.001 mA, so vdd no longer moves the ratio. The stage's 32 CE emitters 0.5 K
        warmer (``records/trim_warm_stage.txt``): Iq after trim rises by 0.63% at tt, 0.46% at
        ss_cold and 0.78% at ff_hot, with the codes unchanged. The error budget from these measured
@@ -330,24 +330,25 @@ The plan's budget summed assumed terms. The terms below are measured, each in th
      - 1.42% (ss_hot) to 2.18% (ff_cold)
      - ``records/trim_seeds.txt``
    * - comparator trip error, one sigma
-     - 0.077 to 0.086 LSB (about 0.25% of Iq). The 200-seed records below are from the comparator
-       before the change for T2 (0.10 to 0.11 LSB) and were not run again.
+     - 0.077 to 0.086 LSB (about 0.25% of Iq). The 200-seed records below were run again with the
+       faster comparator.
      - ``records/cmp_offset.txt``
    * - quantisation: one LSB is 3.2% of code 16, and the search leaves up to one LSB
      - uniform over one LSB, sigma about 0.9%
      - ``records/dac_sweep.txt``
    * - Iq after trim with all of the above, one sigma
-     - 1.63% (ss_hot) to 2.53% (ff_cold)
+     - 1.71% (ss_hot) to 2.49% (ff_cold)
      - ``records/trim_seeds.txt``
    * - mean +- 3 sigma of Iq after trim, 200 seeds
-     - ff_cold 12.96-15.09, ff_hot 13.01-15.03, ss_cold 13.22-14.87, ss_hot 13.35-14.73 mA;
-       fast, 85 C, vdd 1.08 V 13.01-15.03 and slow, -20 C, vdd 1.32 V 13.22-14.87 mA
+     - ff_cold 12.96-15.05, ff_hot 13.06-15.01, ss_cold 13.21-14.87, ss_hot 13.31-14.74 mA;
+       fast, 85 C, vdd 1.08 V 13.06-15.01 and slow, -20 C, vdd 1.32 V 13.21-14.87 mA
      - ``records/trim_seeds.txt``, ``records/trim_seeds_crossings.txt``
    * - stage 0.5 K warmer than the replica (not in the seed runs)
      - +0.46% to +0.78%
      - ``records/trim_warm_stage.txt``
 
 Every mean +- 3 sigma lies inside the specification's 12.88-15.12 mA. Adding the warm-stage term at
-ff_cold (+0.6% of the mean, about 0.08 mA) takes the upper end to about 15.18 mA, outside by about
-0.06 mA, so the budget does not close with the thermal term and stays listed in
+ff_cold (+0.6% of the mean, about 0.08 mA) takes the upper end to about 15.14 mA, outside by about
+0.02 mA, and the 0.78% at ff_hot takes its upper end to 15.12 mA, so the budget does not close with
+the thermal term and stays listed in
 ``signoff/pending``. The largest term is the stage-to-replica ratio at the fast corners.

@@ -8,6 +8,7 @@ from pathlib import Path
 from .measure import MeasurementError
 
 LIMITS = Path("signoff/alyribbonamp.limits.toml")
+CONFIG = Path("signoff/alyribbonamp.toml")
 BEGIN = "<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from {source} -->"
 END = "<!-- end of electrical table -->"
 MODEL_ROWS = {"model_gain", "imd3"}
@@ -72,22 +73,51 @@ def status_text(row, measured, corners):
         return "not run"
     held = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"]) for value in found)
     if row.get("stretch"):
-        return "stretch, met" if held and ("min" in row or "max" in row) else "stretch"
+        if "min" not in row and "max" not in row:
+            return "reported"
+        return "stretch, met" if held else "stretch, missed"
     return "met" if held else "missed"
 
 
-def source_text(name, netlists):
+def netlists_of_benches(config=CONFIG):
+    """What each bench simulates: its cells, with those drawn and extracted named apart."""
+    try:
+        table = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read {config}: {error}") from error
+    library = table.get("library", {}).get("cells", [])
+    drawn = {cell["name"] for cell in table.get("cell", []) if "layout" in cell}
+    found = {}
+    for bench in table.get("bench", []):
+        cells = bench.get("cell", library if "deck" in bench else [])
+        cells = [cells] if isinstance(cells, str) else list(cells)
+        extracted = [cell for cell in cells if cell in drawn]
+        schematic = [cell for cell in cells if cell not in drawn]
+        parts = []
+        if extracted:
+            parts.append(", ".join(extracted) + " extracted")
+        if schematic:
+            parts.append(("others" if extracted else ", ".join(schematic)) + " schematic")
+        found[bench["name"]] = ", ".join(parts)
+    return found
+
+
+def source_text(row, benches):
+    name = row["name"]
     if name in MODEL_ROWS:
         return "model fitted to the extracted stage"
     if name in LOGIC_ROWS:
-        return "RTL" if name == "sar_logic" else "routed logic"
-    kinds = sorted(netlists.get(name, []))
-    return ", ".join(kinds) if kinds else "not run"
+        return "RTL in Icarus" if name == "sar_logic" else "routed logic"
+    bench = row["figure"].split(".")[0]
+    if bench not in benches or not benches[bench]:
+        raise MeasurementError(f"row {name}: the configuration has no bench {bench} with cells")
+    return benches[bench]
 
 
-def table(values_path, limits=LIMITS):
+def table(values_path, limits=LIMITS, config=CONFIG):
     corners, rows = read_rows(limits)
-    values, netlists = read_values(values_path)
+    values, _ = read_values(values_path)
+    benches = netlists_of_benches(config)
     lines = [
         "| row | limit | unit | " + " | ".join(corners) + " | status | netlist |",
         "|---|---|---|" + "---|" * len(corners) + "---|---|",
@@ -97,7 +127,7 @@ def table(values_path, limits=LIMITS):
         measured = values.get(name, {})
         cells = [cell_text(measured.get(corner, [])) if corner in row.get("corners", corners) else "" for corner in corners]
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {status_text(row, measured, corners)} | {source_text(name, netlists)} |")
+                     + f" | {status_text(row, measured, corners)} | {source_text(row, benches)} |")
     return "\n".join(lines)
 
 
@@ -108,7 +138,7 @@ def replace_block(path, block, source):
     if begin < 0 or end < begin:
         raise MeasurementError(f"{path}: no electrical table markers")
     header = BEGIN.format(source=source)
-    Path(path).write_text(text[:begin] + header + "\n" + block + "\n" + text[end:])
+    Path(path).write_text(text[:begin] + header + "\n" + f"Figures from {source}.\n\n" + block + "\n" + text[end:])
 
 
 def main(argv=None):

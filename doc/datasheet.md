@@ -125,7 +125,7 @@ After reset the logic holds the DAC at mid code 16, so the stage idles near 14 m
 Each bit waits SETTLE_CYCLES periods before the comparator is sampled, then passes two flip-flops.
 SETTLE_CYCLES is 4, so the comparator has 400 ns after each code change. The comparator's
 transient bench (`records/cmp_settle.txt`) steps the code from 16 LSB of overdrive of the opposite
-sign to a residual of 1/4 LSB: cmp comes right within 95 to 160 ns at the five corners, and within
+sign to a residual of 1/4 LSB on the schematic netlists: cmp comes right within 95 to 160 ns at the five corners, and within
 273 ns over 20 mismatch seeds at tt and ss_hot (`records/cmp_settle_seeds.txt`).
 
 The cosim bench runs the RTL in Icarus through ngspice's d_cosim against the transistor bias blocks
@@ -137,17 +137,20 @@ edges below codes 8 and 24 it ends on the expected code at every corner (`record
 
 The logic is routed by the kit's stock OpenROAD flow (`flow/run.sh`, the flow bench of CI) at
 10 MHz, repaired and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5%
-derate: 95 standard cells in 1607.6 um2, with no routing or KLayout DRC violation. The slacks are
+derate. It has 95 standard cells in 1607.6 um2 (`make flow`, `notes/sar_trim.md`), with no routing
+or KLayout DRC violation. The slacks are
 the rows flow_setup and flow_hold of the table. `notes/sar_trim.md` describes the logic and its
 testbench.
 
 ## Quiescent current before and after trim
 
 Before trim the DAC sits at code 16, and the stage current follows process and temperature: the
-row iq_pretrim gives @IQPRE@ with no mismatch. The trim brings the nominal current to @IQNOM@
-(`records/trim_nominal.txt`). With mismatch, the CI run's 20 fixed seeds a corner give the iq_trim
+row iq_pretrim gives 13.14 mA (ss_hot) to 15.11 mA (ff_hot) with no mismatch. The trim brings the nominal current to 13.89 mA (ff_cold) to 14.21 mA (tt)
+(`records/trim_nominal.txt`, schematic netlists, which give the same DC as the extracted stage).
+With mismatch, the CI run's 20 fixed seeds a corner give the iq_trim
 range of the table below, and the 200-seed records (`records/trim_seeds.txt`,
-`records/trim_seeds_crossings.txt`) give a mean +- 3 sigma of @IQ3S@. The plot `iq_trim.png` below
+`records/trim_seeds_crossings.txt`) give a mean +- 3 sigma of 12.96 to 15.05 mA at ff_cold, the widest corner, and 13.31 to 14.74 mA at
+ss_hot, the narrowest. The plot `iq_trim.png` below
 shows the current of each seed before and after trim. The budget behind these figures is in
 `doc/design_review.rst`.
 
@@ -157,7 +160,35 @@ Every figure comes from `signoff run signoff/alyribbonamp.toml`, the run of CI, 
 its last column names. The limits are the specification's. Cells with mismatch seeds give the least
 and greatest value over the seeds, with their count.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from not yet run -->
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit df017e5 -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit df017e5.
+
+| row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| gain_28g_tt | ≥ 6 | dB | 19.21 |  |  |  |  | met | rc_stage extracted, others schematic |
+| op1db_tt | ≥ 6 | dBm | 4.026 |  |  |  |  | missed | rc_stage extracted, others schematic |
+| gain_28g | ≥ 6 | dB | 19.21 | 13.96 | 16.45 | 22.87 | 20.23 | met | rc_stage extracted, others schematic |
+| op1db | ≥ 6 | dBm | 4.026 | 2.249 | 3.029 | 3.793 | 3.735 | missed | rc_stage extracted, others schematic |
+| pae_peak | ≥ 15 | % | 18.49 | 13.68 | 15.24 | 17.95 | 18.66 | missed | rc_stage extracted, others schematic |
+| ampm | ≤ 3 | deg | 0.7312 | 1.074 | 1.118 | 0.6429 | 0.2798 | met | rc_stage extracted, others schematic |
+| vce_lower_peak | ≤ 1.5 | V | 1.007 | 0.974 | 1.007 | 1.05 | 1.031 | met | rc_stage extracted, others schematic |
+| k_dm | ≥ 1 |  | 4.749 | 6.388 | 5.3 | 3.166 | 4.462 | met | rc_stage extracted, others schematic |
+| delta_dm | ≤ 1 |  | 0.9161 | 0.899 | 0.9105 | 0.9334 | 0.9196 | met | rc_stage extracted, others schematic |
+| k_cm | ≥ 1 |  | 2.103 | 2.731 | 2.129 | 1.635 | 2.131 | met | rc_stage extracted, others schematic |
+| delta_cm | ≤ 1 |  | 0.8662 | 0.8592 | 0.871 | 0.8634 | 0.861 | met | rc_stage extracted, others schematic |
+| iq_trim | ≥ 12.88 and ≤ 15.12 | mA | 13.21 to 14.47 (20) | 13.6 to 14.48 (20) | 13.47 to 14.44 (20) | 13.17 to 14.37 (20) | 13.1 to 14.51 (20) | met | rc_stage extracted, others schematic |
+| iq_pretrim | reported | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | reported | rc_stage extracted, others schematic |
+| pq_total | ≤ 60 | mW | 56.96 |  |  |  |  | met | rc_stage extracted, others schematic |
+| bias_loop_pm | ≥ 45 | deg | 68.94 | 73.54 | 70.29 | 63.83 | 67.96 | met | bias_dac schematic |
+| startup_iq | ≥ 10.5 and ≤ 17.5 | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | met | rc_stage extracted, others schematic |
+| model_gain | ≤ 0.5 | dB | 0.05328 | 0.04677 | 0.05917 | 0.03055 | 0.01091 | met | model fitted to the extracted stage |
+| sar_logic | ≤ 0 |  | 0 |  |  |  |  | met | RTL in Icarus |
+| flow_setup | ≥ 0 | ns | 78.61 |  |  |  |  | met | routed logic |
+| flow_hold | ≥ 0 | ns | 0.1359 |  |  |  |  | met | routed logic |
+| flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | routed logic |
+| sar_cosim | ≥ 12.88 and ≤ 15.12 | mA | 14.21 | 13.96 | 14 | 13.89 | 14.17 | met | rc_stage extracted, others schematic |
+| imd3 | ≤ -30 (stretch) | dBc | -25.37 | -21.42 | -21.84 | -24.3 | -25.45 | stretch, missed | model fitted to the extracted stage |
+| s11 | ≤ -10 (stretch) | dB | -12.09 | -10.48 | -10.91 | -17.96 | -14.13 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
 
 The stage alone has its own configuration, `signoff/rc_stage.toml` (DRC, LVS, extraction and the
@@ -204,12 +235,18 @@ at each corner. The model bench runs the trim, an AC run at 28 GHz and its own e
 transient of the extracted stage, fits the model and gives the two-tone IMD3 (two tones 100 MHz
 apart at 0 dBm each at the output) from the fitted model.
 
-Fitted at each corner by the model bench of the CI run:
+Fitted at each corner by the model bench of the CI run of commit df017e5 (S21 from its own AC run,
+G the model's small-signal gain, OP1dB the model's):
 
-@MODELTABLE@
+| corner | S21 (dB) | G (dB) | A_s (dBm) | p | alpha (deg) | beta | OP1dB (dBm) | IMD3 (dBc) | fit rms (dB, deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.21 | 19.16 | 8.58 | 1.31 | 3.70 | 0.43 | 4.13 | -25.4 | 0.011, 0.038 |
+| ss_hot | 13.96 | 13.91 | 7.61 | 1.18 | 4.87 | 0.39 | 2.35 | -21.4 | 0.020, 0.053 |
+| ss_cold | 16.45 | 16.39 | 7.29 | 1.36 | 4.73 | 0.20 | 3.10 | -21.8 | 0.027, 0.116 |
+| ff_cold | 22.87 | 22.84 | 8.14 | 1.33 | 3.43 | 0.89 | 3.77 | -24.3 | 0.013, 0.049 |
+| ff_hot | 20.23 | 20.22 | 9.28 | 1.14 | 5.33 | 14.62 | 3.70 | -25.5 | 0.007, 0.084 |
 
 The model's small-signal gain lies within 0.5 dB of the transistors' S21 at every corner (row
-model_gain). Its OP1dB lies about 0.1 dB above the drive bench's, because the model bench settles
-each point for 2 ns instead of 8 ns. The model is memoryless, so it carries no bias drift under
+model_gain). Its OP1dB lies within 0.1 dB of the drive bench's (row op1db in the table above). The model is memoryless, so it carries no bias drift under
 drive and no frequency response beyond 28 GHz. `notes/model-transient-step.md` gives the reason
 for its time step.

@@ -30,7 +30,7 @@ power-up.
 
 | block | what it holds |
 |---|---|
-| rc_stage (drawn) | 2 x 16 CE devices, each with its own 26 kohm rppd ballast and 75 fF input cap; 2 x 12 replica emitters spread through the same rows; 2 x 10 CB devices with split base decoupling |
+| rc_stage (drawn) | 2 x 16 CE devices, each with its own 26 kohm rppd ballast and 75 fF input cap, 2 x 12 replica emitters spread through the same rows, and 2 x 10 CB devices with split base decoupling |
 | ribbon_coils, baluns, damping (lumped, outside the drawn core) | coupled coils with a Q of 12 at 28 GHz, the drawn buses' estimated inductance, common-mode damping at x1 and at the ports |
 | bias_dac | unit current (the Vgs of a weak-inversion NMOS over an rppd, plus a PTAT part), 5-bit binary sg13_lv DAC, fold to vcc, ballasted mirror diode that sets vbce |
 | cb_bias | Vbe multiplier divider with cap_cmim decoupling for the CB bases |
@@ -42,11 +42,11 @@ power-up.
 Between each lower device's collector (x1) and its upper device's emitter (x2) sits a series coil
 that resonates out the capacitance of the collectors, the CB emitters and the buses at x1 and x2.
 The coils of the two halves cross and couple with k = 0.4, so that the differential current flows
-through both in the same sense. The differential mode therefore sees
-L (1 + k), 73.5 pH from two 52.5 pH coils, while the common mode (the even harmonics of the
-collector current) sees L (1 - k), 31.5 pH. A smaller coil gives the differential inductance that the
-interstage needs, and the even harmonics see a low impedance at x1, where a 200 fF pair and a 2 ohm
-rppd at the coils' midpoint damp the common mode.
+through both in the same sense. The differential mode therefore sees L (1 + k), 73.5 pH from two
+52.5 pH coils, while the common mode (the even harmonics of the collector current) sees L (1 - k),
+31.5 pH. A smaller coil gives the differential inductance that the interstage needs, and the even
+harmonics see a low impedance. Two 200 fF cap_cmim from x1a and x1b to one 2 ohm rppd to ground
+damp the common mode at x1.
 
 The record `records/ribbon_coupling.txt` (`make records/ribbon_coupling.txt`, extracted stage)
 compares the coils as designed with the same coils uncoupled, once at the designed differential
@@ -64,13 +64,15 @@ inductance (73.5 pH each, no coupling) and once at the designed coil (52.5 pH ea
 At equal differential inductance the small-signal response is the same to the last digit, because
 the balanced circuit never excites the common mode. Under drive the coupled coils give 0.5 to 0.8 dB
 more output P1dB, 4 to 5 points more PAE and less AM-PM, because the even-harmonic current sees
-31.5 pH instead of 73.5 pH. The uncoupled 52.5 pH coil tunes x1 above 28 GHz: it keeps some of the
-gain but loses 0.4 to 0.6 dB of P1dB and 3 points of PAE, and its AM-PM at ff_hot is four times the
-design's.
+31.5 pH instead of 73.5 pH. The uncoupled 52.5 pH coil gives less differential inductance and tunes
+the interstage higher. It has 0.6 dB more small-signal gain at tt, but 0.4 to 0.6 dB less output
+P1dB and 3 points less PAE, and its AM-PM at ff_hot is four times the design's.
 
 ## Breakdown and the cascode bias
 
-The upper (common-base) devices' collectors swing around vccpa, above the npn13G2's 1.6 V BVceo.
+The upper (common-base) devices' collectors swing around vccpa and reach 2.69 to 2.85 V over the
+drive sweep at the five corners (collector_peak_v of the drive bench in the CI run of df017e5), so
+their Vce reaches about 2 V, above the npn13G2's 1.6 V BVceo.
 BVceo is the limit of a device whose base is open, where the avalanche current at the collector
 junction flows into the base and is multiplied by the current gain. The upper devices' bases are
 held at a low impedance instead. cb_bias sets vcb from a divider of a few hundred ohms with 2.4 pF of
@@ -82,9 +84,8 @@ toward the collector-base breakdown.
 The lower (common-emitter) devices' bases are fed through 26 kohm ballasts, a high impedance at DC,
 so BVceo applies to them. The cascode node x2 sits between 0.69 and 0.81 V over the corners
 (`records/bias_point.txt`), because cb_bias tracks the stage's Vbe, and the interstage swing is kept
-small (omega L_dm I_peak near 0.16 V). The lower
-devices' Vce then stays below 1.5 V peak over the whole drive sweep at every corner (the row
-vce_lower_peak below).
+small (omega L_dm I_peak near 0.16 V). The lower devices' Vce then stays below 1.5 V peak over the
+whole drive sweep at every corner (the row vce_lower_peak below, 1.05 V at worst).
 
 ## Ports and supplies
 

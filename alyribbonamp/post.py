@@ -93,22 +93,40 @@ def window(record, start, stop):
     return {name: values[keep] for name, values in record.items()}
 
 
-def drive_point(record, source_amplitude, supplies):
+def tone(record, source_amplitude):
+    """Output phasor, available input power, output phase and the stage current over each half.
+
+    The halves are the first and second half of the point's measured cycles, so their difference is
+    the bias drift under drive.
+    """
     time = record["time"]
     out = measure.phasor(time, record["rfout"], FREQ)
-    pout = measure.load_power(out, LOAD)
     pin = measure.available_power(source_amplitude, LOAD)
-    # ngspice gives a source's current flowing into its positive node, so a supply's is negative.
-    stage_current = -measure.mean(time, record["i_vccpa"], FREQ)
-    total_dc = (supplies["vcc"] * (stage_current - measure.mean(time, record["i_vcc"], FREQ))
-                - supplies["vdd"] * measure.mean(time, record["i_vdd"], FREQ))
     # The source is sin(w t), whose phasor is -j: the output's phase is taken against it.
     phase = np.degrees(np.angle(out / -1j))
-    # Bias drift over the measured cycles: the second half against the first.
+    # ngspice gives a source's current flowing into its positive node, so a supply's is negative.
     start, stop = measure.whole_cycles(time, FREQ)
     middle = time >= 0.5 * (start + stop)
     early = -measure.mean(time[~middle], record["i_vccpa"][~middle], FREQ)
     late = -measure.mean(time[middle], record["i_vccpa"][middle], FREQ)
+    return out, pin, phase, early, late
+
+
+def sweep_points(record, points):
+    """Each point's number, samples and source amplitude, the amplitude checked against the plan."""
+    for number, pin_dbm, amplitude, start, stop in points:
+        if abs(measure.dbm(measure.available_power(amplitude, LOAD)) - pin_dbm) > 0.01:
+            raise MeasurementError(f"point {int(number)}: the source amplitude does not give {pin_dbm} dBm")
+        yield int(number), window(record, start, stop), amplitude
+
+
+def drive_point(record, source_amplitude, supplies):
+    time = record["time"]
+    out, pin, phase, early, late = tone(record, source_amplitude)
+    pout = measure.load_power(out, LOAD)
+    stage_current = -measure.mean(time, record["i_vccpa"], FREQ)
+    total_dc = (supplies["vcc"] * (stage_current - measure.mean(time, record["i_vcc"], FREQ))
+                - supplies["vdd"] * measure.mean(time, record["i_vdd"], FREQ))
     upper_vce_least = min(np.min(record["outp"] - record["x2a"]), np.min(record["outn"] - record["x2b"]))
     return {
         "pout": pout, "pin": pin, "phase": phase, "stage_ma": 1e3 * stage_current,
@@ -122,12 +140,7 @@ def drive_results(folder, supplies):
     """The drive record and each sweep point's measurements."""
     points = read_points(folder / "drive_points")
     record = read_drive_record(folder / "drive_record")
-    results = []
-    for number, pin_dbm, amplitude, start, stop in points:
-        result = drive_point(window(record, start, stop), amplitude, supplies)
-        if abs(measure.dbm(result["pin"]) - pin_dbm) > 0.01:
-            raise MeasurementError(f"point {int(number)}: the source amplitude does not give {pin_dbm} dBm")
-        results.append(result)
+    results = [drive_point(part, amplitude, supplies) for _, part, amplitude in sweep_points(record, points)]
     return record, results
 
 
@@ -180,20 +193,11 @@ def model_sweep(folder):
     points = read_points(folder / "model_points")
     record = read_drive_record(folder / "model_record", MODEL_VECTORS)
     pin, pout, phase, drift = [], [], [], []
-    for number, pin_dbm, amplitude, start, stop in points:
-        part = window(record, start, stop)
-        time = part["time"]
-        out = measure.phasor(time, part["rfout"], FREQ)
-        power = measure.available_power(amplitude, LOAD)
-        if abs(measure.dbm(power) - pin_dbm) > 0.01:
-            raise MeasurementError(f"point {int(number)}: the source amplitude does not give {pin_dbm} dBm")
-        start, stop = measure.whole_cycles(time, FREQ)
-        middle = time >= 0.5 * (start + stop)
-        early = measure.mean(time[~middle], part["i_vccpa"][~middle], FREQ)
-        late = measure.mean(time[middle], part["i_vccpa"][middle], FREQ)
+    for _, part, amplitude in sweep_points(record, points):
+        out, power, point_phase, early, late = tone(part, amplitude)
         pin.append(measure.dbm(power))
         pout.append(measure.dbm(measure.load_power(out, LOAD)))
-        phase.append(np.degrees(np.angle(out / -1j)))
+        phase.append(point_phase)
         drift.append(100 * (late - early) / early)
     return {"pin_dbm": np.array(pin), "pout_dbm": np.array(pout),
             "phase_deg": measure.unwrap_deg(phase), "drift_pct": np.array(drift)}

@@ -38,11 +38,15 @@ def read_values(path):
     return values, netlists
 
 
-def read_rows(limits=LIMITS):
+def read_limits(limits=LIMITS):
     try:
-        table = tomllib.loads(Path(limits).read_text())
+        return tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasurementError(f"cannot read {limits}: {error}") from error
+
+
+def read_rows(limits=LIMITS):
+    table = read_limits(limits)
     return [c["name"] for c in table["corner"]], table["spec"]
 
 

@@ -1,8 +1,6 @@
 """Main curves of the amplifier as small PNG files, from the runs of a signoff run (CI) or signoff sim."""
 
-import re
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -11,22 +9,27 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import measure, post, sparams
+from . import datasheet, measure, post, seeds, sparams
 from .measure import MeasurementError
 
 MADE_BY = {"Description": "made by make plots (python3 -m alyribbonamp.plots) from the runs under {runs}"}
-LIMITS = Path("signoff/alyribbonamp.limits.toml")
-IQ_WINDOW = (12.88, 15.12)
-LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
-def corners(limits=LIMITS):
+def corners(limits=datasheet.LIMITS):
     """Each corner's name and supplies, in the order of the limits file."""
+    table = datasheet.read_limits(limits)
     try:
-        table = tomllib.loads(Path(limits).read_text())
         return {c["name"]: {"vdd": float(c["vdd"]), "vcc": float(c["params"]["vcc"])} for c in table["corner"]}
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (KeyError, ValueError) as error:
         raise MeasurementError(f"cannot read the corners from {limits}: {error}") from error
+
+
+def iq_window(limits=datasheet.LIMITS):
+    """The bounds of the row iq_trim."""
+    rows = [row for row in datasheet.read_limits(limits).get("spec", []) if row.get("name") == "iq_trim"]
+    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
+        raise MeasurementError(f"{limits}: no row iq_trim with both bounds")
+    return rows[0]["min"], rows[0]["max"]
 
 
 def _save(figure, target, runs):
@@ -83,39 +86,18 @@ def drive_plot(runs, target, supplies):
 
 # QUIESCENT CURRENT
 
-def read_trim_runs(folder):
-    """iq_pre_ma and iq_ma of each mismatch sample, by corner."""
-    samples = {}
-    logs = sorted(Path(folder).glob("*_sample_*/run.log"))
-    if not logs:
-        raise MeasurementError(f"{folder}: no mismatch samples")
-    for log in logs:
-        values = {}
-        for line in log.read_text().splitlines():
-            match = LINE.match(line)
-            if match and match.group(1) in ("iq_pre_ma", "iq_ma"):
-                try:
-                    values[match.group(1)] = float(match.group(2))
-                except ValueError as error:
-                    raise MeasurementError(f"{log}: {line!r} is not a number") from error
-        if len(values) != 2:
-            raise MeasurementError(f"{log}: no iq_pre_ma or iq_ma")
-        corner = log.parent.name.split("_sample_")[0]
-        samples.setdefault(corner, []).append((values["iq_pre_ma"], values["iq_ma"]))
-    return samples
-
-
 def iq_plot(runs, target, names):
-    samples = read_trim_runs(Path(runs) / "trim")
+    samples = seeds.collect(Path(runs) / "trim", ("iq_pre_ma", "iq_ma"))
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     for index, corner in enumerate(names):
         if corner not in samples:
             raise MeasurementError(f"no trim samples at {corner}")
-        before, after = np.array(samples[corner]).T
+        before = np.array([sample["iq_pre_ma"] for sample in samples[corner]])
+        after = np.array([sample["iq_ma"] for sample in samples[corner]])
         spread = np.linspace(-0.12, 0.12, before.size)
         axis.scatter(index - 0.18 + spread, before, s=8, color="tab:gray", label="before trim (code 16)" if index == 0 else None)
         axis.scatter(index + 0.18 + spread, after, s=8, color="tab:blue", label="after trim" if index == 0 else None)
-    for limit in IQ_WINDOW:
+    for limit in iq_window():
         axis.axhline(limit, color="tab:red", linewidth=0.8)
     axis.set_xticks(range(len(names)), names)
     axis.set_ylabel("stage quiescent current (mA)")

@@ -12,16 +12,16 @@ FIGURES = ("code", "iq_ma", "stage_replica_ratio", "trim_rail")
 LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
-def read_run(log):
+def read_run(log, figures=FIGURES):
     values = {}
     for line in Path(log).read_text().splitlines():
         match = LINE.match(line)
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in figures:
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError as error:
                 raise MeasurementError(f"{log}: {line!r} is not a number") from error
-    missing = [name for name in FIGURES if name not in values]
+    missing = [name for name in figures if name not in values]
     if missing:
         raise MeasurementError(f"{log}: no {', '.join(missing)}")
     return values
@@ -32,7 +32,7 @@ def corner_of(run):
     return run.split("_sample_")[0]
 
 
-def collect(folder):
+def collect(folder, figures=FIGURES):
     """Samples by corner; the nominal run of each corner (no _sample_ in its name) is left out."""
     runs = {}
     logs = sorted(Path(folder).glob("*/run.log"))
@@ -41,7 +41,7 @@ def collect(folder):
     for log in logs:
         name = log.parent.name
         if "_sample_" in name:
-            runs.setdefault(corner_of(name), []).append(read_run(log))
+            runs.setdefault(corner_of(name), []).append(read_run(log, figures))
     if not runs:
         raise MeasurementError(f"{folder}: no mismatch samples")
     return runs

@@ -5,10 +5,8 @@ from pathlib import Path
 
 import skrf
 
-from . import sparams
+from . import datasheet, sparams
 from .measure import MeasurementError
-
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
 
 def network(path, name):
@@ -16,8 +14,9 @@ def network(path, name):
     return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=50.0, name=name)
 
 
-def write(runs, target, corners=CORNERS):
-    """One .s2p a corner from runs/CORNER/sp.txt; every corner must be there."""
+def write(runs, target, corners=None):
+    """One .s2p a corner from runs/CORNER/sp.txt; every corner of the limits file must be there."""
+    corners = datasheet.read_rows()[0] if corners is None else corners
     target = Path(target)
     target.mkdir(parents=True, exist_ok=True)
     written = []

@@ -34,17 +34,9 @@ echo "edge_code = $&edge_code"
 * Currents in uA, since $& keeps six digits
 foreach step 0 1
   setplot const
-  let target = lower_code + $step
-  let bit4 = floor(target/16)
-  let bit3 = floor(target/8) - 2*floor(target/16)
-  let bit2 = floor(target/4) - 2*floor(target/8)
-  let bit1 = floor(target/2) - 2*floor(target/4)
-  let bit0 = target - 2*floor(target/2)
-  alter vd4 dc = $&bit4*$vhigh
-  alter vd3 dc = $&bit3*$vhigh
-  alter vd2 dc = $&bit2*$vhigh
-  alter vd1 dc = $&bit1*$vhigh
-  alter vd0 dc = $&bit0*$vhigh
+  let bits_code = lower_code + $step
+  let bits_high = $vhigh
+  .include benches/code_bits.inc
   op
   let ibal = 1e6*(v(vcc) - v(xdut.xcore.xsense.sense))/$rref
   set ibal_{$step} = "$&ibal"

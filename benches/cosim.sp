@@ -68,7 +68,8 @@ ccmp cmp 0 5f
 
 .control
 save vccpa#branch v(vdd) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(cmp)
-tran 2n 7.5u 0 5n uic
+let tend = 7.5u
+tran 2n $&tend 0 5n uic
 
 * BEFORE TRIM
 * After reset the logic holds mid code (16).
@@ -78,14 +79,13 @@ meas tran ipre avg vccpa#branch from=2.6u to=3u
 meas tran tdone when v(done)=0.6 rise=1
 let from = tdone + 0.4u
 let to = tdone + 0.9u
-if to > 7.5u
+if to > tend
   echo "error: done came too late to measure the current after it"
 end
 meas tran ivccpa avg vccpa#branch from=$&from to=$&to
 
 * CODE
 * Every bit must sit at a rail at the end. A bit at vdd/2 is an unknown from the logic.
-let tend = 7.5u
 meas tran vhigh find v(vdd) at=$&tend
 let code = 0
 let unknown = 0

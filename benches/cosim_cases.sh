@@ -10,7 +10,6 @@ record=$1
 shift
 corners="tt ss_hot ss_cold ff_cold ff_hot"
 edge_runs=build/signoff/records.sim.code_edge/spec/code_edge
-cosim_runs=build/signoff/records.sim.cosim/spec/cosim
 
 {
   echo "# made by: make $record, which runs benches/cosim_cases.sh: signoff sim benches/records.toml code_edge"

@@ -103,13 +103,8 @@ if trim_redraw_uv > 1
 end
 
 * RESTORE THE FOUND CODE
-let trim_tmp = floor(const.trim_code/16)*const.trim_vhi
-alter vd4 dc = $&trim_tmp
-let trim_tmp = (floor(const.trim_code/8) - 2*floor(const.trim_code/16))*const.trim_vhi
-alter vd3 dc = $&trim_tmp
-let trim_tmp = (floor(const.trim_code/4) - 2*floor(const.trim_code/8))*const.trim_vhi
-alter vd2 dc = $&trim_tmp
-let trim_tmp = (floor(const.trim_code/2) - 2*floor(const.trim_code/4))*const.trim_vhi
-alter vd1 dc = $&trim_tmp
-let trim_tmp = (const.trim_code - 2*floor(const.trim_code/2))*const.trim_vhi
-alter vd0 dc = $&trim_tmp
+setplot const
+let bits_code = trim_code
+let bits_high = trim_vhi
+setplot $trim_plot
+.include benches/code_bits.inc

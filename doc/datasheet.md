@@ -71,9 +71,8 @@ P1dB and 3 points less PAE, and its AM-PM at ff_hot is four times the design's.
 ## Breakdown and the cascode bias
 
 The upper (common-base) devices' collectors swing around vccpa and reach 2.69 to 2.85 V over the
-drive sweep at the five corners (collector_peak_v of the drive bench in the CI run of df017e5), so
-their Vce reaches about 2 V, above the npn13G2's 1.6 V BVceo.
-BVceo is the limit of a device whose base is open, where the avalanche current at the collector
+drive sweep at the five corners (collector_peak_v of the drive bench on the extracted stage, CI run
+of df017e5), so their Vce reaches about 2 V, above the npn13G2's 1.6 V BVceo. BVceo is the limit of a device whose base is open, where the avalanche current at the collector
 junction flows into the base and is multiplied by the current gain. The upper devices' bases are
 held at a low impedance instead. cb_bias sets vcb from a divider of a few hundred ohms with 2.4 pF of
 cap_cmim, each half's bases are fed from it through 230 ohm, and in rc_stage each half's bases have
@@ -83,8 +82,8 @@ toward the collector-base breakdown.
 
 The lower (common-emitter) devices' bases are fed through 26 kohm ballasts, a high impedance at DC,
 so BVceo applies to them. The cascode node x2 sits between 0.69 and 0.81 V over the corners
-(`records/bias_point.txt`), because cb_bias tracks the stage's Vbe, and the interstage swing is kept
-small (omega L_dm I_peak near 0.16 V). The lower devices' Vce then stays below 1.5 V peak over the
+(`records/bias_point.txt`, schematic netlists), because cb_bias tracks the stage's Vbe, and the
+interstage swing is kept small (omega L_dm I_peak near 0.16 V). The lower devices' Vce then stays below 1.5 V peak over the
 whole drive sweep at every corner (the row vce_lower_peak below, 1.05 V at worst).
 
 ## Ports and supplies

@@ -138,10 +138,62 @@ module sar_trim_tb;
     #(width_ns) rst_n = 1'b1;
   endtask
 
+  // RESET RELEASE
+  // rst_n rises after_ns past a rising edge, so the next three edges are the first, second and
+  // third after the release. start is first sampled at start_edge (0: raised while in reset) and
+  // is then held or dropped after one period. Only the third edge may start a search.
+  task automatic release_case(input realtime after_ns, input int start_edge, input bit held,
+                              input int value);
+    string   what;
+    realtime edge_time;
+    int      taken;
+    what = $sformatf("release %0.3f ns after an edge, start pulsed at edge %0d", after_ns, start_edge);
+    if (held) what = $sformatf("release %0.3f ns after an edge, start held from edge %0d", after_ns, start_edge);
+
+    @(negedge clk) begin
+      rst_n         = 1'b0;
+      model.iref_na = model.idac_na(value) + 100;
+    end
+    #1 check(code === 5'd16 && done === 1'b0, $sformatf("%s: code %0d, done %b in reset", what, code, done));
+    cycles(2);
+    if (start_edge == 0) start = 1'b1;
+
+    @(posedge clk) edge_time = $realtime;
+    fork
+      #(after_ns) rst_n = 1'b1;
+      #(3 * PERIOD_NS) -> model.rearm;
+      if (start_edge > 0) begin
+        #(start_edge * PERIOD_NS - PERIOD_NS / 2) start = 1'b1;
+        if (!held) #(PERIOD_NS) start = 1'b0;
+      end
+    join
+    #(edge_time + 3.5 * PERIOD_NS - $realtime);
+
+    // half a period past the third edge
+    if (held || start_edge == 3) begin
+      wait_done(taken);
+      check(taken == search_cycles,
+            $sformatf("%s: done %0d edges after the third edge, expected %0d", what, taken, search_cycles));
+      check(code === 5'(value), $sformatf("%s: code %0d, expected %0d", what, code, value));
+
+      // a few edges for the held-result check, a held start still high
+      cycles(3);
+    end else begin
+      repeat (search_cycles + 2) begin
+        @(posedge clk);
+        #1 check(code === 5'd16 && done === 1'b0,
+                 $sformatf("%s: lost start gave code %0d, done %b", what, code, done));
+      end
+    end
+    @(negedge clk) start = 1'b0;
+  endtask
+
   // TESTS
   int iref_na;
   int taken;
   int delay_ns;
+
+  realtime release_phases[] = '{0.001, 1.0, 25.0, 50.0, 75.0, 99.0, 99.999};  // ns after a rising edge
 
   initial begin
     $timeformat(-9, 2, " ns", 0);
@@ -216,6 +268,14 @@ module sar_trim_tb;
     cycles(2 * search_cycles);
     check(done === 1'b1 && code === 5'd12, $sformatf("start held high: code %0d, done %b", code, done));
     @(negedge clk) start = 1'b0;
+
+    // reset released at several phases of the clock, 1 ps from an edge on either side among them
+    foreach (release_phases[phase]) begin
+      for (int start_edge = 1; start_edge <= 3; start_edge++)
+        release_case(release_phases[phase], start_edge, 1'b0, (7 * phase + 3 * start_edge) % 32);
+      release_case(release_phases[phase], 0, 1'b1, (7 * phase + 13) % 32);
+      release_case(release_phases[phase], 2, 1'b1, (7 * phase + 22) % 32);
+    end
 
     // cmp valid for 20 ps around the deciding edge alone
     model.settle_ns = window_ns - 0.01;

@@ -37,8 +37,10 @@ never raise the code. This guard exists in the RTL alone: in gates an unknown st
   done then hold until start falls and rises again.
 - A rising start while busy restarts the search from code 16. done stays low until the new search ends.
 - rst_n sets code to 16 and done to 0 at once, in the middle of a search too. It is released
-  through two flip-flops, so the logic leaves reset on the second clock edge after rst_n rises. A
-  start pulse that comes earlier is lost. A start held high across the release starts one search.
+  through two flip-flops, so the logic leaves reset on the second clock edge after rst_n rises and
+  samples start first on the third. A start pulse sampled on the first or second edge is lost, and
+  one sampled on the third starts a search. A start held high across the release starts one
+  search, on the third edge.
 
 ## Testbench
 `tb/sar_trim_tb.sv` drives the RTL with `tb/trim_model.sv`, a DAC of 0.700 mA plus 11 uA a code and
@@ -50,6 +52,11 @@ exact cycle count and to the budget of 32. The checks are:
 - Iref 1 nA above and 1 nA below the current of each code
 - the rails: Iref below code 0, zero, above code 31 and the largest integer
 - reset in the middle of a search and after one, with no search until the next start
+- reset released 1 ps, 1 ns, 25 ns, 50 ns, 75 ns, 99 ns and 99.999 ns after a rising edge, so 1 ps
+  from an edge on either side. At each phase a start pulse sampled on the first or second edge
+  after the release must leave code 16 and done low for 32 edges, and a pulse on the third edge, a
+  start raised in reset and held, and a start raised before the second edge and held must each
+  raise done exactly 30 edges after the third edge with the right code
 - start while busy, also on the edge of the last decision, and start held high
 - cmp valid only from 10 ps before to 10 ps after the deciding edge (every third code and 31),
   then settling 10 ps after that edge, which must give code 0
@@ -58,11 +65,41 @@ exact cycle count and to the budget of 32. The checks are:
 - at every clock edge from the first reset on, code and done must be neither x nor z
 - a finished result holds until a start edge or a reset
 
-Mutations of the RTL tried while the bench was written, each caught: the kept bit inverted, the
-next bit two places down, the window one period short or long, code or done without a reset value,
-one synchroniser flop, start ignored while busy, start taken as a level, the search ending a bit
-early, a wrong mid code, and the search on the falling edge. A reset synchroniser of one flop
-instead of two is not caught, because the difference is only a metastability margin.
+rst_n is never released exactly at a clock edge, because in a zero-delay simulation the order of
+the two events is a race of the simulator. In silicon that case is the metastability that the
+second flop is there for, and this simulation cannot show it. What the release checks do catch is
+the edge on which the logic leaves reset.
+
+## Planted faults and mutations
+Two planted faults are run against the logic bench by CI, each as a patch applied to a copy:
+
+- `tests/faults/sar_kept_bit_inverted.patch`, the kept bit inverted
+- `tests/faults/sar_reset_one_flop.patch`, the reset synchroniser cut to one flop. With it applied
+  to a copy, `signoff sim signoff/alyribbonamp.toml logic` reported 218 of 15771 checks failed, at
+  every release phase, while the unpatched bench passed all 15766.
+
+The mutations below were applied by hand to copies of the RTL and run through `benches/logic.sh`
+with the present testbench. They are not part of CI.
+
+| mutation | failures |
+|---|---|
+| kept bit inverted | 141 |
+| next bit two places down | 78 |
+| window one period short | 272 |
+| window one period long | 267 |
+| code without a reset value | 489 |
+| done without a reset value | 504 |
+| one cmp synchroniser flop | 12 |
+| start ignored while busy | 3 |
+| start taken as a level | 29 |
+| search ending a bit early | 211 |
+| wrong mid code (8) | 526 |
+| search on the falling edge | 349 |
+| reset_n taken from the first synchroniser flop | 218 |
+| reset synchroniser of three flops | 27 |
+
+The last two, and the planted one-flop fault, gave 0 failures with the testbench as it was before
+the release checks were added.
 
 ## Flow
 `flow/run.sh` (the flow bench) runs the stock OpenROAD flow scripts on the RTL for the ihp-sg13g2
@@ -90,7 +127,7 @@ to a few gates.
 The routed netlist (`6_final.v`) was also run once with this testbench in Icarus, on the kit's cell
 models with their timing checks removed (zero delay). With a model that drives 0 instead of x
 while it settles, and without the floating-cmp case, all 12319 checks passed. With the bench as it
-is, 248 of 12385 failed, because the gates carry an x or z on cmp into the code, as expected from
+was then, 248 of 12385 failed, because the gates carry an x or z on cmp into the code, as expected from
 the RTL-only guard above. That run is not part of a bench.
 
 ## Failures met

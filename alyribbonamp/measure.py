@@ -42,10 +42,17 @@ def _integral(time, values):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
 
 
-def phasor(time, values, freq):
-    """Complex amplitude A of the fundamental, values ~ Re(A exp(j w t)), over whole cycles."""
+def _order(harmonic):
+    if isinstance(harmonic, bool) or int(harmonic) != harmonic or harmonic < 1:
+        raise MeasurementError(f"harmonic {harmonic} is not a whole number from 1 up")
+    return int(harmonic)
+
+
+def phasor(time, values, freq, harmonic=1):
+    """Complex amplitude A of a harmonic, values ~ Re(A exp(j n w t)), over whole cycles of freq."""
     start, stop = whole_cycles(time, freq)
     t, v = _window(time, values, start, stop)
+    freq = _order(harmonic) * freq
     omega = 2 * np.pi * freq
     span = stop - start
     real = _integral(t, v * np.cos(omega * t)) * 2 / span
@@ -58,6 +65,13 @@ def mean(time, values, freq):
     start, stop = whole_cycles(time, freq)
     t, v = _window(time, values, start, stop)
     return _integral(t, v) / (stop - start)
+
+
+def least(time, values, freq):
+    """Smallest value over the same whole cycles as the phasor."""
+    start, stop = whole_cycles(time, freq)
+    _, v = _window(time, values, start, stop)
+    return float(np.min(v))
 
 
 # POWER

@@ -149,3 +149,51 @@ def test_ampm_fails_when_the_limit_is_not_reached():
     pin = np.array([-20.0, -6, -4.5])
     with pytest.raises(MeasurementError):
         measure.ampm(pin, pin + 10, [0, 0, 0], 40.0)
+
+
+# HARMONICS AND LEAST VALUES
+
+@pytest.mark.parametrize("harmonic, amplitude, phase_deg", [(2, 0.3, 40.0), (3, 0.1, -75.0)])
+def test_harmonic_amplitude_and_phase(harmonic, amplitude, phase_deg):
+    time = np.linspace(0, 10.4 / FREQ, 6000)
+    omega = 2 * np.pi * FREQ
+    values = (0.2 + np.cos(omega * time + 0.5)
+              + amplitude * np.cos(harmonic * omega * time + np.radians(phase_deg)))
+    result = measure.phasor(time, values, FREQ, harmonic)
+    assert abs(result) == pytest.approx(amplitude, rel=2e-3)
+    assert np.degrees(np.angle(result)) == pytest.approx(phase_deg, abs=0.3)
+    assert abs(measure.phasor(time, values, FREQ)) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_second_harmonic_of_a_pure_tone_is_zero():
+    time = np.linspace(0, 10 / FREQ, 4001)
+    assert abs(measure.phasor(time, np.cos(2 * np.pi * FREQ * time), FREQ, 2)) < 1e-4
+
+
+@pytest.mark.parametrize("harmonic", [0, -1, 1.5])
+def test_harmonic_must_be_a_whole_number_from_one(harmonic):
+    time = np.linspace(0, 10 / FREQ, 401)
+    with pytest.raises(MeasurementError):
+        measure.phasor(time, np.cos(2 * np.pi * FREQ * time), FREQ, harmonic)
+
+
+@pytest.mark.parametrize("dips", [(-0.4, -0.7), (-0.7, -0.4)])
+def test_least_finds_the_deeper_dip_either_order(dips):
+    time = np.linspace(0, 8 / FREQ, 4001)
+    values = np.ones_like(time)
+    values[1000] = dips[0]
+    values[3000] = dips[1]
+    assert measure.least(time, values, FREQ) == pytest.approx(-0.7)
+
+
+def test_least_ignores_samples_before_the_whole_cycles():
+    time = np.linspace(0, 8.5 / FREQ, 4251)
+    values = np.cos(2 * np.pi * FREQ * time)
+    values[10] = -5.0
+    assert measure.least(time, values, FREQ) == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_least_fails_on_a_garbled_record():
+    time = np.linspace(0, 8 / FREQ, 401)
+    with pytest.raises(MeasurementError):
+        measure.least(time, np.r_[np.zeros(400), np.nan], FREQ)

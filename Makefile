@@ -78,7 +78,7 @@ CROSSINGS := ss_cold,ss_hot,ff_hot_low,ss_cold_high,ss_passives_bcs,ff_passives_
 CROSSING_BENCHES := dac_sweep bias_point cmp_trip sp cm trim
 RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.txt records/hold.txt \
 	records/trim_nominal.txt records/trim_rails.txt records/cmp_offset.txt \
-	records/drive_corners.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
+	records/drive_corners.txt records/stage_currents.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
 	records/ribbon_coupling.txt records/cosim_cases.txt records/search_match.txt \
 	records/cmp_settle.txt records/cmp_settle_seeds.txt \
@@ -126,6 +126,10 @@ records/cmp_offset.txt:
 
 records/drive_corners.txt: layout
 	$(RECORD) $@ $(CONFIG) drive $(ALL_CORNERS) "$(FIGURES_drive)" $(JOBS)
+
+# CE, CB, coil and x1-network currents at every drive point, per side
+records/stage_currents.txt: layout
+	benches/stage_currents.sh $@ tt,ss_hot $(JOBS)
 
 records/ballast.txt:
 	benches/ballast.sh $@

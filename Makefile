@@ -81,7 +81,7 @@ RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.tx
 	records/drive_corners.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
 	records/ribbon_coupling.txt records/cosim_cases.txt records/search_match.txt \
-	records/cmp_settle.txt records/cmp_settle_seeds.txt \
+	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_candidates.txt \
 	$(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
@@ -151,6 +151,15 @@ records/bus_inductance.txt: layout
 # The technique: the ribbon coils as designed against the same coils uncoupled, at tt and ff_hot
 records/ribbon_coupling.txt: layout
 	benches/ribbon_coupling.sh $@
+
+# The common-mode loop at ff_cold: K and the impedances at each site, without the x1 damping network
+# too while the design still has it
+records/cm_loop.txt: layout
+	benches/cm_loop.sh $@ ff_cold
+
+# Each candidate source or fix of that loop alone, in copies without the x1 damping network
+records/cm_candidates.txt: layout
+	benches/cm_candidates.sh $@
 
 # The logic in the cosimulation: the hard cases, and the same code as the nutmeg search
 records/cosim_cases.txt: layout build/sar_trim.vvp

@@ -54,6 +54,89 @@ def common_mode(folder):
         _print(f"{name}delta_max", delta_max)
 
 
+def _band(name, freq, flags):
+    """How many points are flagged, and the first and last of them."""
+    _print(f"{name}_points", np.count_nonzero(flags))
+    if np.any(flags):
+        _print(f"{name}_from_ghz", freq[flags][0] / 1e9)
+        _print(f"{name}_to_ghz", freq[flags][-1] / 1e9)
+
+
+def common_mode_band(folder):
+    """Where the common-mode two-port's K falls below 1 and which of its ports reflects more than it gets."""
+    freq, s = sparams.read_wrdata(folder / "cm.txt", 4)
+    _, common = sparams.mixed_mode(freq, s)
+    k, delta = sparams.rollett(common)
+    s11, s22 = np.abs(common[:, 0, 0]), np.abs(common[:, 1, 1])
+    _band("k_below_1", freq, k < 1)
+    _band("s11_above_1", freq, s11 > 1)
+    _band("s22_above_1", freq, s22 > 1)
+    lines = ["# GHz  K  |delta|  |S11|  |S22|, common mode"]
+    lines += [f"{point / 1e9:5.1f} {k[index]:9.3f} {delta[index]:7.3f} {s11[index]:7.3f} {s22[index]:7.3f}"
+              for index, point in enumerate(freq)]
+    (folder / "cm_band_table.txt").write_text("\n".join(lines) + "\n")
+
+
+# COMMON-MODE LOOP
+
+# Sites of the loop bench, in order from the input to the CB bases
+LOOP_SITES = ("port", "base", "x1", "x2", "b2")
+# The bench drives each node with 1 A
+LOOP_TEST_CURRENT = 1.0
+
+
+def read_vectors(path, count):
+    """Frequency and count complex vectors from ngspice's wrdata (frequency, real, imag each)."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 3 * count or table.shape[0] < 2:
+        raise MeasurementError(f"{path}: expected {3 * count} columns of at least two frequencies")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    freq = table[:, 0]
+    if np.any(np.diff(freq) <= 0) or np.any(table[:, 3::3] != freq[:, None]):
+        raise MeasurementError(f"{path}: the frequency columns do not agree or do not increase")
+    return freq, table[:, 1::3] + 1j * table[:, 2::3]
+
+
+def split_impedance(voltage, outward, injected=LOOP_TEST_CURRENT):
+    """Impedances at a node driven by a test current.
+
+    outward is the current that leaves the node through one branch. Returns the node's own
+    impedance, the impedance looking into the node's other side (the devices) and the one looking
+    into that branch.
+    """
+    voltage = np.asarray(voltage, dtype=complex)
+    outward = np.asarray(outward, dtype=complex)
+    return voltage / injected, voltage / (injected - outward), voltage / outward
+
+
+def loop_site(path):
+    """Both sides' impedances at one site, averaged, after checking that the sides agree."""
+    freq, vectors = read_vectors(path, 4)
+    sides = [split_impedance(vectors[:, side], vectors[:, 2 + side]) for side in (0, 1)]
+    for first, second in zip(*sides):
+        if np.any(np.abs(first - second) > 0.05 * np.abs(first) + 1e-3):
+            raise MeasurementError(f"{path}: the two sides differ by more than 5%, so the drive is not common mode")
+    node, device, branch = (0.5 * (first + second) for first, second in zip(*sides))
+    return freq, node, device, branch
+
+
+def cm_loop(folder):
+    lines = ["# site  GHz  node (ohm)  device side (ohm)  branch side (ohm), a side, common mode"]
+    for site in LOOP_SITES:
+        freq, node, device, branch = loop_site(folder / f"cm_loop_{site}.txt")
+        least, least_freq = sparams.worst(freq, device.real, freq[0], freq[-1], min)
+        _print(f"{site}_re_min_ohm", least)
+        _print(f"{site}_re_min_ghz", least_freq / 1e9)
+        for index, point in enumerate(freq):
+            values = "  ".join(f"{z.real:8.2f} {z.imag:+8.2f}j" for z in (node[index], device[index], branch[index]))
+            lines.append(f"{site:5s} {point / 1e9:5.1f}  {values}")
+    (folder / "cm_loop_table.txt").write_text("\n".join(lines) + "\n")
+
+
 # DRIVE SWEEP
 
 # Columns of the drive record: wrdata writes a time column before every vector.
@@ -217,7 +300,7 @@ def supplies_from_environment():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"sp": small_signal, "cm": common_mode,
+    benches = {"sp": small_signal, "cm": common_mode, "cm_loop": cm_loop, "cm_band": common_mode_band,
                "drive": lambda folder: drive(folder, supplies_from_environment())}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m alyribbonamp.post {{{'|'.join(benches)}}}", file=sys.stderr)

@@ -33,10 +33,10 @@ candidate() {
 # Lines added after the stage instance, at the stage's own x1 nodes
 at_stage() { printf 's/^(xstage .*rc_stage)$/\\1\\n%s/' "$1"; }
 # The same 14 pH away, the x1 strap's share between its taps and its middle, where a network drawn
-# beside the stage would reach it
+# beside the stage would reach it. 50 mohm stands for the strap's resistance.
 at_strap() {
   local lines=${1// x1a / x1at }
-  at_stage "lsta x1a x1at 14p\\nlstb x1b x1bt 14p\\n${lines// x1b / x1bt }"
+  at_stage "lsta x1a x1as 14p\\nrsta x1as x1at 0.05\\nlstb x1b x1bs 14p\\nrstb x1bs x1bt 0.05\\n${lines// x1b / x1bt }"
 }
 # Lines added to ribbon_coils, at the coil side of the x1 buses
 at_coil() { printf 's/^(kab la lb 0.4.*)$/\\1\\n%s/' "$1"; }

@@ -81,7 +81,7 @@ RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.tx
 	records/drive_corners.txt records/stage_currents.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
 	records/ribbon_coupling.txt records/cosim_cases.txt records/search_match.txt \
-	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_candidates.txt \
+	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_candidates.txt records/load_pull.txt \
 	$(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
@@ -184,3 +184,9 @@ crossings: $(CROSSING_BENCHES:%=records/crossings_%.txt) records/drive_crossing.
 
 .PHONY: records crossings FORCE $(filter-out records/crossings_%.txt,$(RECORD_FILES))
 FORCE:
+
+# The drive sweep into an ideal load across the core's output ports, in place of the output balun,
+# at the slow corner and the two hot fast ones
+LOAD_PULL_FIGURES := port_r_ohm|port_x_ohm|gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v|upper_vce_at_op1db_v
+records/load_pull.txt: layout
+	$(RECORD) $@ $(RECORDS_CONFIG) load_pull ss_hot,ff_hot,ff_hot_low "$(LOAD_PULL_FIGURES)" --at r_load=250,350,500 --at l_load=2.6e-10,3e-10,3.4e-10 $(JOBS)

@@ -203,10 +203,10 @@ def sweep_points(record, points):
         yield int(number), window(record, start, stop), amplitude
 
 
-def drive_point(record, source_amplitude, supplies):
+def drive_point(record, source_amplitude, supplies, load=LOAD):
     time = record["time"]
     out, pin, phase, early, late = tone(record, source_amplitude)
-    pout = measure.load_power(out, LOAD)
+    pout = measure.load_power(out, load)
     stage_current = -measure.mean(time, record["i_vccpa"], FREQ)
     total_dc = (supplies["vcc"] * (stage_current - measure.mean(time, record["i_vcc"], FREQ))
                 - supplies["vdd"] * measure.mean(time, record["i_vdd"], FREQ))
@@ -219,16 +219,16 @@ def drive_point(record, source_amplitude, supplies):
     }
 
 
-def drive_results(folder, supplies):
+def drive_results(folder, supplies, load=LOAD):
     """The drive record and each sweep point's measurements."""
     points = read_points(folder / "drive_points")
     record = read_drive_record(folder / "drive_record")
-    results = [drive_point(part, amplitude, supplies) for _, part, amplitude in sweep_points(record, points)]
+    results = [drive_point(part, amplitude, supplies, load) for _, part, amplitude in sweep_points(record, points)]
     return record, results
 
 
-def drive(folder, supplies):
-    record, results = drive_results(folder, supplies)
+def drive(folder, supplies, load=LOAD):
+    record, results = drive_results(folder, supplies, load)
     pin_dbm = measure.dbm([r["pin"] for r in results])
     pout_dbm = measure.dbm([r["pout"] for r in results])
     phase = [r["phase"] for r in results]
@@ -246,6 +246,20 @@ def drive(folder, supplies):
     # The peak counts over the whole record, the settling between points too.
     _print("vce_peak_v", max(np.max(record["x1a"]), np.max(record["x1b"])))
     _print("collector_peak_v", max(np.max(record["outp"]), np.max(record["outn"])))
+    upper_vce = [r["upper_vce_least"] for r in results]
+    _print("upper_vce_at_op1db_v", float(np.interp(op1db, pout_dbm, upper_vce)))
+
+
+def load_pull(folder, supplies):
+    """The drive figures into the load-pull bench's ideal load, whose resistance the deck writes."""
+    try:
+        resistance = float((folder / "load_resistance").read_text())
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read the load's resistance: {error}") from error
+    if not resistance > 0:
+        raise MeasurementError(f"the load's resistance is {resistance} ohm")
+    _print("load_resistance_ohm", resistance)
+    drive(folder, supplies, resistance)
 
 
 # MODEL SWEEP
@@ -301,7 +315,8 @@ def supplies_from_environment():
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"sp": small_signal, "cm": common_mode, "cm_loop": cm_loop, "cm_band": common_mode_band,
-               "drive": lambda folder: drive(folder, supplies_from_environment())}
+               "drive": lambda folder: drive(folder, supplies_from_environment()),
+               "load_pull": lambda folder: load_pull(folder, supplies_from_environment())}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m alyribbonamp.post {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2

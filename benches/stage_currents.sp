@@ -67,11 +67,11 @@ alter @venvelope[pwl] = [ $envelope ]
 let tstop = tend
 
 * X1 NETWORK
-* The network across x1a and x1b will change with the interstage. Its saves and its current a side,
-* positive from each x1 into the network, are named here and nowhere else.
-set x1_network_saves = ( @r.xdut.xcore.xcoils.xcda.r1[i] @r.xdut.xcore.xcoils.xcdb.r1[i] )
-set x1_network_a_current = @r.xdut.xcore.xcoils.xcda.r1[i]
-set x1_network_b_current = @r.xdut.xcore.xcoils.xcdb.r1[i]
+* The damping capacitors and the tuning inductor across x1a and x1b. Their saves and the network's
+* current a side, positive from each x1 into the network, are named here and nowhere else.
+set x1_network_saves = ( @r.xdut.xcore.xcoils.xcda.r1[i] @r.xdut.xcore.xcoils.xcdb.r1[i] l.xdut.xcore.xcoils.ltune#branch )
+set x1_network_a_current = "@r.xdut.xcore.xcoils.xcda.r1[i] + l.xdut.xcore.xcoils.ltune#branch"
+set x1_network_b_current = "@r.xdut.xcore.xcoils.xcdb.r1[i] - l.xdut.xcore.xcoils.ltune#branch"
 
 * STAGE DEVICES
 * The extracted stage numbers its devices anew, so each side's CE and CB devices are listed from this

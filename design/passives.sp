@@ -3,9 +3,7 @@
 * coils (L_dm = L(1+k)) and the common-mode current cancels (L_cm = L(1-k)).
 * Each side has Q 12 at 28 GHz, split into a DC part and a skin-effect branch whose resistance rises
 * above 20 GHz. Each coil is 73.5 pH of L_dm, and the stage's x1 and x2 buses (stage_buses) add a
-* 27 pH loop, so a side has about 100 pH. The coils were retuned against the extracted stage and the
-* 200 fF that the damping capacitors put on each x1 in the differential mode. The loss of the whole
-* side, bus included, sits here.
+* 27 pH loop, so a side has about 100 pH. The loss of the whole side, bus included, sits here.
 .subckt ribbon_coils x1a x2a x1b x2b gnd
 la x1a sa1 52.5p                    ; omega L_dm I_peak near 0.16 V at 12 mA
 ra sa1 sa2 0.375                    ; DC part, 40% of the loss at 28 GHz
@@ -18,16 +16,23 @@ lsb sb2 x1b 6.75p
 kab la lb 0.4                       ; coupling of a base line laid beside the collector line
 
 * COMMON-MODE DAMPING
-* Without it the extracted stage's common-mode K fell to 0.2 at ff_cold near 54 GHz. The midpoint
-* carries no differential current, so the resistor damps the common mode alone. The differential mode
-* still sees each capacitor to the virtual ground at the midpoint, and it costs 1.3 to 2.1 dB of gain
-* against 100 fF; at 100 fF the common-mode K falls below 1 at ff_cold. The even harmonics of the
-* collector current are common mode, so the midpoint resistor is also their load at x1: 2 ohm gave
-* 0.1 to 0.5 dB more output P1dB than 8 ohm in short drive runs at tt and ss_hot, with the
-* common-mode K still above 1.6.
-xcda x1a mdamp cap_cmim w=11.5u l=11.5u ; 200 fF
+* In the common mode the x1 node is inductive below about 55 GHz (the coil path against the CE
+* collectors' capacitance), and through Cbc the CE inputs then show a negative resistance: without
+* this network the common-mode K falls to -6 at ff_cold near 44 GHz. The capacitors make x1
+* capacitive from 40 GHz up. The midpoint carries no differential current, so the resistor damps the
+* common mode alone, and it is also the load of the collector current's even harmonics.
+xcda x1a mdamp cap_cmim w=11.5u l=11.5u ; 200 fF, 160 fF leaves K at 1.34 at ff_cold
 xcdb x1b mdamp cap_cmim w=11.5u l=11.5u
-xrdamp mdamp gnd gnd rppd w=100u l=0.5u b=0 ; 2 ohm, a low load for the second harmonic
+xrdamp mdamp gnd gnd rppd w=100u l=0.5u b=0 ; 2 ohm
+
+* X1 TUNING
+* The differential mode sees each damping capacitor to the midpoint. Without this inductor they sat
+* near series resonance with the coil path, so the coil carried 2.4 times the CE current and the CB
+* devices cut off at half the CE swing. Across x1a and x1b it resonates most of x1's differential
+* capacitance and sets the CB/CE fundamental ratio near 1.1 (1.08 at tt, 1.16 at ss_hot). It is a
+* strap between the two x1 ports, 261 um apart, and carries no common-mode or DC current.
+ltune x1a stune 220p
+rtune stune x1b 3.23                ; Q 12 at 28 GHz
 .ends ribbon_coils
 
 * BUSES OF THE DRAWN STAGE
@@ -58,8 +63,8 @@ lfa inp fa 100p                     ; 130 um of 6.3 um TopMetal1
 lfb inn fb 100p
 xcia fa mi cap_cmim w=8.1u l=8.1u   ; 100 fF, tuned out by the input balun
 xcib fb mi cap_cmim w=8.1u l=8.1u
-xrlia fa mi gnd rppd w=0.5u l=7.6u b=0 ; 4 kohm, common-mode load at 1 GHz
-xrlib fb mi gnd rppd w=0.5u l=7.6u b=0
+xrlia fa mi gnd rppd w=0.5u l=1.9u b=0 ; 1 kohm, common-mode load at 1 GHz
+xrlib fb mi gnd rppd w=0.5u l=1.9u b=0
 xrim mi gnd gnd rppd w=10u l=0.5u b=0 ; 20 ohm, of the order of the pair's 13 ohm at 60 GHz
 .ends damping_in
 
@@ -68,22 +73,22 @@ lfa outp fa 95p                     ; 118 um of 4 um TopMetal2
 lfb outn fb 95p
 xcoa fa mo cap_cmim w=8.1u l=8.1u   ; 100 fF, tuned out by the output balun
 xcob fb mo cap_cmim w=8.1u l=8.1u
-xrloa fa mo gnd rppd w=0.5u l=2.7u b=0 ; 1.5 kohm, 7% of the differential load
-xrlob fb mo gnd rppd w=0.5u l=2.7u b=0
+xrloa fa mo gnd rppd w=0.5u l=8.1u b=0 ; 4.5 kohm, 2% of the differential load
+xrlob fb mo gnd rppd w=0.5u l=8.1u b=0
 xrom mo mc gnd rppd w=14.5u l=0.5u b=0 ; 14 ohm, near the 100 fF pair's reactance at 60 GHz
 xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the midpoint resistor
 .ends damping_out
 
 * INPUT BALUN
-* Primary from rfin to ground, secondary split at the centre tap. The 2 nH primary steps the
+* Primary from rfin to ground, secondary split at the centre tap. The 2.2 nH primary steps the
 * 50 ohm source up to the high-Q capacitive input of the lower array.
 .subckt balun_in rfin gnd inp inn ct
-lp rfin p1 2.0n
-rp p1 gnd 29.3                      ; Q 12 at 28 GHz
-ls1 inp s1 166p                     ; 200 pH with the stage's 34 pH input bus
-rs1 s1 ct 2.93                      ; Q 12 at 28 GHz, bus included
-ls2 s2 inn 166p
-rs2 ct s2 2.93
+lp rfin p1 2.2n
+rp p1 gnd 32.3                      ; Q 12 at 28 GHz
+ls1 inp s1 205p                     ; 239 pH with the stage's 34 pH input bus
+rs1 s1 ct 3.50                      ; Q 12 at 28 GHz, bus included
+ls2 s2 inn 205p
+rs2 ct s2 3.50
 k1 lp ls1 0.75
 k2 lp ls2 0.75
 k3 ls1 ls2 0.4                      ; between the two halves of the secondary
@@ -91,23 +96,22 @@ xcp rfin gnd cap_cmim w=2.1u l=2.1u ; 7 fF trim of the input match
 .ends balun_in
 
 * OUTPUT BALUN
-* Primary split at the centre tap, which carries the stage supply. On the schematic, with k 0.8
-* and the collector-side capacitance, it presented about 26 + j71 ohm differential, which with the
-* stage's own output capacitance was a 200 ohm load line; that figure was not derived again on the
-* extracted stage. The lower devices compress at a fixed base drive, so the output power at 1 dB
-* compression follows the gain from their junctions to this load. A higher load line gained little
-* more on the schematic, because the balun loss and the upper devices' Vce (down to about 0.4 V at
-* 1 dB compression with vcc at 1.9 V) then took the increase.
+* Primary split at the centre tap, which carries the stage supply. The drive sweep into an ideal load
+* (records/load_pull.txt) put the best output P1dB at ss_hot where the core's output ports see about
+* 65-100 ohm with +j120-150 ohm: the primary must also tune out the collectors' capacitance and
+* damping_out's capacitors. With Q 12 a more inductive port costs balun efficiency, so this balun
+* presents 115 + j80 ohm at ss_hot and 53 + j79 ohm at ff_hot, at 74% of the port's power reaching
+* 50 ohm. The spread between the slow and fast corners comes from the capacitors' corners.
 .subckt balun_out outp outn rfout gnd ct
-lo1 outp o1 85p                     ; 101 pH with the stage's 16 pH output bus, which is not coupled
-ro1 o1 ct 1.58                      ; Q 11 at 28 GHz, bus included, carries half the collector DC
-lo2 o2 outn 85p
-ro2 ct o2 1.58
-lsec rfout s1 62p                   ; fewer secondary turns raise the load line to 200 ohm
-rsec s1 gnd 0.91                    ; Q 12 at 28 GHz
-k1 lsec lo1 0.8
-k2 lsec lo2 0.8
-k3 lo1 lo2 0.4                      ; between the two halves of the primary
+lo1 outp o1 70p                     ; 86 pH with the stage's 16 pH output bus, which is not coupled
+ro1 o1 ct 1.26                      ; Q 12 at 28 GHz, bus included, carries half the collector DC
+lo2 o2 outn 70p
+ro2 ct o2 1.26
+lsec rfout s1 55p
+rsec s1 gnd 0.81                    ; Q 12 at 28 GHz
+k1 lsec lo1 0.85
+k2 lsec lo2 0.85
+k3 lo1 lo2 0.6                      ; between the two halves of the primary, at least 2 k1 k2 - 1
 xco outp outn cap_cmim w=2.1u l=2.1u ; 7 fF trim of the load line
-xcs rfout gnd cap_cmim w=9.8u l=9.8u ; 145 fF, tunes the secondary
+xcs rfout gnd cap_cmim w=9u l=9u    ; 122 fF, tunes the secondary
 .ends balun_out

@@ -119,3 +119,27 @@ def test_main_reports_an_error_without_a_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["sp"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+# LOAD-PULL
+# The same record into a 200 ohm load gives a quarter of the power it gives into 50 ohm.
+
+def test_load_pull_takes_the_load_resistance(tmp_path, capsys):
+    pin, pout = sweep()
+    write_sweep(tmp_path, pin, pout, np.zeros(8))
+    (tmp_path / "load_resistance").write_text("200\n")
+    post.load_pull(tmp_path, SUPPLIES)
+    found = figures(capsys.readouterr().out)
+    assert found["load_resistance_ohm"] == pytest.approx(200.0)
+    assert found["op1db_dbm"] == pytest.approx(-4.0 + 13.0 - 10 * np.log10(4.0), abs=0.01)
+    assert found["upper_vce_at_op1db_v"] == pytest.approx(2.0 - 0.6 - (0.75 - 0.05), abs=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, "", "two hundred\n", "0\n", "-200\n"])
+def test_load_pull_fails_without_a_load_resistance(tmp_path, text):
+    pin, pout = sweep()
+    write_sweep(tmp_path, pin, pout, np.zeros(8))
+    if text is not None:
+        (tmp_path / "load_resistance").write_text(text)
+    with pytest.raises(MeasurementError):
+        post.load_pull(tmp_path, SUPPLIES)

@@ -189,4 +189,4 @@ FORCE:
 # at the slow corner and the two hot fast ones
 LOAD_PULL_FIGURES := port_r_ohm|port_x_ohm|gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v|upper_vce_at_op1db_v
 records/load_pull.txt: layout
-	$(RECORD) $@ $(RECORDS_CONFIG) load_pull ss_hot,ff_hot,ff_hot_low "$(LOAD_PULL_FIGURES)" --at r_load=250,350,500 --at l_load=2.6e-10,3e-10,3.4e-10 $(JOBS)
+	$(RECORD) $@ $(RECORDS_CONFIG) load_pull ss_hot,ff_hot,ff_hot_low "$(LOAD_PULL_FIGURES)" --at r_load=250,400 --at l_load=2.8e-10,3.2e-10 $(JOBS)

@@ -101,13 +101,15 @@ First review
    * - R8
      - One 2 pF cap at the CB bases self-resonates near 30 GHz with its feed.
      - minor
-     - Eight 385 fF cap_cmim a CB base, each with 15 pH of feed, self-resonant near 66 GHz.
-     - Designed by hand (resonance near 66 GHz, about 1.1 ohm at 28 GHz), not simulated on its
-       own. The sp and cm benches carry the 15 pH feeds and the 8 pH drawn strap outside the
-       extracted stage: S21 13.96 dB (ss_hot) to 22.87 dB (ff_cold), differential K at
-       least 3.17 and delta at most 0.933 (ff_cold), common-mode K at least 1.63 (ff_cold) and delta
-       at most 0.871 (ss_cold), S11 at most -10.48 dB (ss_hot), from ``signoff sim
-       signoff/alyribbonamp.toml sp`` and ``cm`` at the five corners, the benches of the CI run.
+     - Eight 385 fF cap_cmim a CB base, returned together on gcba or gcbb through 15 pH outside the
+       cell and 8 pH of drawn strap.
+     - The eight caps of a half share that 23 pH return, so the base resonates near 19 GHz and is
+       inductive from 28 to 60 GHz (the plan's 66 GHz assumed 15 pH a cap; corrected in the fourth
+       review, U6). The common-mode loop record (``records/cm_loop.txt``, ff_cold) shows the base
+       network's real part at 6.2 ohm or more from 40 to 60 GHz with the design's damping, and the
+       candidates' record (``records/cm_candidates.txt``) that a shorter or split return lowers the
+       common-mode K without the x1 damping (-6.03 at 23 pH, -9.06 at 4 pH), so the bases are not
+       the source of that loop. The sp and cm benches carry the return outside the extracted stage.
    * - R9
      - The flow bench printed figures that no locked row reads.
      - minor
@@ -352,3 +354,88 @@ ff_cold (+0.6% of the mean, about 0.08 mA) takes the upper end to about 15.14 mA
 0.02 mA, and the 0.78% at ff_hot takes its upper end to 15.12 mA, so the budget does not close with
 the thermal term and stays listed in
 ``signoff/pending``. The largest term is the stage-to-replica ratio at the fast corners.
+
+Fourth review, after the stage was drawn
+----------------------------------------
+
+The drawn and extracted stage missed the output P1dB (2.25 to 4.03 dBm) and the peak PAE (13.7% at
+ss_hot). Saved currents showed the cause: the x1 damping capacitors sat near series resonance with
+the coil path, so the CB carried 2.4 times the CE's fundamental and cut off first. One reviewer,
+given the specification, the revised plan and those figures, hunted faults in the fix by reading
+and hand arithmetic. The figures below come from the runs named, on the extracted stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - U1
+     - A resistor at a balun's centre tap lies outside the two-port that the cm bench measures, so
+       it cannot move the common-mode K.
+     - serious
+     - The common-mode damping stays inside ``alyribbonamp_core``: the x1 network (200 fF a side to a
+       2 ohm midpoint) and the port networks, whose legs were moved (4.5 kohm at the output, 1 kohm
+       at the input) to take less of the collector power.
+     - cm bench at every corner (``signoff sim signoff/alyribbonamp.toml cm``, commit 2c773c0): least
+       common-mode K 1.48 (ff_cold, 6 GHz) to 2.06 (ss_hot), delta at most 0.852. Without the x1
+       network it falls to -6.03 at ff_cold (``records/cm_loop.txt``). The planted fault
+       x1_damping_return_open (the midpoint resistor's return left open) takes it to -5.66 and fails
+       the k_cm row.
+   * - U2
+     - Decoupling b2a to b2b across the pair adds about 100 pH a side.
+     - serious
+     - Not used. The CB base return was tried shorter, split and with series resistance instead.
+     - ``records/cm_candidates.txt``: none of these lifts the common-mode K above 1 without the x1
+       network (at best -1.87 with 20 ohm in each return).
+   * - U3
+     - The ratio window of 0.9 to 1.3 cannot be reached by moving the damping or shortening x1.
+     - serious
+     - A 220 pH inductor across x1a and x1b resonates x1's differential capacitance, the damping
+       capacitors' among it, and carries no common-mode current.
+     - ``records/stage_currents.txt`` on the final design: CB/CE ratio 1.053 to 1.071 at tt and
+       1.153 to 1.159 at ss_hot over the whole sweep, so it moves by less than 0.2 dB. The stage
+       current rises 14.7% by the 1 dB point at tt and 4.7% at ss_hot, where the stage compresses
+       softly from the first drive point on and the target of 10% is not met. The same record on
+       the landed design (commit 303dea2) gave a ratio of 2.39 falling to 2.00 at tt.
+   * - U4
+     - Replica emitters at the row ends would run about 0.5 K cooler than the stage.
+     - serious
+     - The replica stays interleaved. The cell was not redrawn.
+     - The 200-seed and warm-stage records stand as made on this drawing; they were not run again.
+   * - U5
+     - A load picked for the output P1dB at ss_hot can break AM-PM at ff_hot and leave the CB
+       below its knee.
+     - serious
+     - The load comes from the load-pull record at ss_hot, ff_hot and the fast, 85 C, vcc 1.9 V
+       crossing. The output balun was retuned (70 pH primary halves, 55 pH secondary, k 0.85, k3
+       0.6, 122 fF) to 115 + j80 ohm at ss_hot and 53 + j79 ohm at ff_hot with 74% of the port's power
+       reaching 50 ohm.
+     - ``records/load_pull.txt`` (four loads a corner): at ss_hot 6.76 to 7.73 dBm into the ideal
+       load, the most at 60 + j135 ohm at the ports, with the least CB Vce at the 1 dB point 0.26 to
+       0.45 V; at ff_hot and the crossing AM-PM at most 0.79 deg, and the CB keeps 0.47 to 0.60 V
+       only at the least inductive load (38 + j87 ohm), 0.20 to 0.34 V at the others. Drive bench at
+       every corner (commit 2c773c0): AM-PM at most
+       0.66 deg (ff_hot), lower Vce peak at most 1.31 V (ff_cold), output P1dB 5.15 dBm (ss_hot) to
+       6.35 dBm (ff_hot), so op1db stays open at ss_hot and ss_cold.
+   * - U6
+     - The eight CB decoupling caps share one 23 pH return, so the base resonates near 19 GHz, not
+       66 GHz.
+     - minor
+     - R8's row is corrected. The return is a candidate source of the common-mode loop.
+     - ``records/cm_candidates.txt``: shortening the return lowers the common-mode K, so it is not
+       the source.
+   * - U7
+     - The x1 network's differential branch is 0.06 - j28.4 ohm, not 4.06 - j28.4 ohm.
+     - minor
+     - Figures corrected in the plan.
+     - None needed.
+   * - U8
+     - A 32-device replica adds about 8 mW to 57.0 mW at tt, past 60 mW.
+     - minor
+     - The lever was removed. The replica keeps 24 emitters.
+     - Trim bench at tt in the CI run: pq_total as in the electrical table of ``doc/datasheet.md``.
+

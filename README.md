@@ -30,7 +30,7 @@ the design, its ports, the trim and every figure.
 | block | file | what it holds |
 |---|---|---|
 | rc_stage | `cells/rc_stage.sp`, drawn by `layout/rc_stage.py` | 2 x 16 ballasted CE devices, 2 x 12 replica emitters in the same rows, 2 x 10 CB devices with split base decoupling |
-| ribbon_coils, stage_buses, damping_in, damping_out, balun_in, balun_out | `design/passives.sp` | coupled lumped coils (Q 12 at 28 GHz) with x1 common-mode damping, the drawn buses' estimated inductance, common-mode damping at the ports, baluns |
+| ribbon_coils, stage_buses, damping_in, damping_out, balun_in, balun_out | `design/passives.sp` | coupled lumped coils (Q 12 at 28 GHz) with x1 common-mode damping and an x1 tuning inductor, the drawn buses' estimated inductance, common-mode damping at the ports, baluns |
 | bias_dac | `cells/bias_dac.sp` | weak-inversion unit current with PTAT peaking, 5-bit DAC, fold to vcc, ballasted mirror diode that sets vbce |
 | cb_bias | `cells/cb_bias.sp` | Vbe multiplier divider for the CB bases |
 | isense | `cells/isense.sp` | CB replicas that hold rep at x1's level, Rs and Rs', comparator |
@@ -88,9 +88,9 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a
 replica ballast drawn short) is caught by LVS. Every item not met stands in `signoff/pending` with
-its reason, so the run ends in `SIGNOFF OPEN`. The output P1dB and the peak PAE were met on the
-schematic (6.37 dBm and 25.0% at ss_hot) and are not met on the extracted stage: four attempts are
-kept in `notes/rc_stage-extracted-retune.md`. The long runs behind the design review
+its reason, so the run ends in `SIGNOFF OPEN`. On the extracted stage the output P1dB is met at tt
+and at the fast corners and missed at the slow ones (row op1db), after the attempts kept in
+`notes/rc_stage-extracted-retune.md`. The long runs behind the design review
 (`doc/design_review.rst`) are kept in `records/`, each naming the make target that made it. The
 plots in `doc/` are made by `make plots` from the same runs as the table.
 

@@ -46,7 +46,11 @@ through both in the same sense. The differential mode therefore sees L (1 + k), 
 52.5 pH coils, while the common mode (the even harmonics of the collector current) sees L (1 - k),
 31.5 pH. A smaller coil gives the differential inductance that the interstage needs, and the even
 harmonics see a low impedance. Two 200 fF cap_cmim from x1a and x1b to one 2 ohm rppd to ground
-damp the common mode at x1.
+damp the common mode at x1, where the CE devices' feedback through Cbc would otherwise make the
+common-mode two-port unstable near 44 GHz (`notes/rc_stage-cm-loop.md`). In the differential mode
+each of those capacitors sits on x1, so a 220 pH inductor across x1a and x1b resonates them out with
+the collectors' own capacitance. It carries no common-mode current, and the CE devices' fundamental
+then reaches the CB emitters with a step-up of only 1.05 to 1.16.
 
 The record `records/ribbon_coupling.txt` (`make records/ribbon_coupling.txt`, extracted stage)
 compares the coils as designed with the same coils uncoupled, once at the designed differential
@@ -54,19 +58,42 @@ inductance (73.5 pH each, no coupling) and once at the designed coil (52.5 pH ea
 
 | interstage | corner | S21 | OP1dB | peak PAE | AM-PM |
 |---|---|---|---|---|---|
-| ribbon cell, 52.5 pH, k 0.4 (design) | tt | 19.21 dB | 4.03 dBm | 18.5 % | 0.73 deg |
-| uncoupled, 73.5 pH (equal L_dm) | tt | 19.21 dB | 3.54 dBm | 14.3 % | 0.96 deg |
-| uncoupled, 52.5 pH (equal L) | tt | 19.82 dB | 3.45 dBm | 15.5 % | 0.34 deg |
-| ribbon cell, 52.5 pH, k 0.4 (design) | ff_hot | 20.23 dB | 3.73 dBm | 18.7 % | 0.28 deg |
-| uncoupled, 73.5 pH (equal L_dm) | ff_hot | 20.23 dB | 2.97 dBm | 13.6 % | 0.55 deg |
-| uncoupled, 52.5 pH (equal L) | ff_hot | 20.25 dB | 3.37 dBm | 15.6 % | 1.15 deg |
+| ribbon cell, 52.5 pH, k 0.4 (design) | tt | 17.47 dB | 6.34 dBm | 23.0 % | 0.05 deg |
+| uncoupled, 73.5 pH (equal L_dm) | tt | 17.47 dB | 5.73 dBm | 17.5 % | 0.19 deg |
+| uncoupled, 52.5 pH (equal L) | tt | 17.16 dB | 5.91 dBm | 19.9 % | 0.07 deg |
+| ribbon cell, 52.5 pH, k 0.4 (design) | ff_hot | 15.65 dB | 6.35 dBm | 19.9 % | 0.66 deg |
+| uncoupled, 73.5 pH (equal L_dm) | ff_hot | 15.65 dB | 5.32 dBm | 14.0 % | 0.08 deg |
+| uncoupled, 52.5 pH (equal L) | ff_hot | 15.35 dB | 5.55 dBm | 17.1 % | 0.37 deg |
 
 At equal differential inductance the small-signal response is the same to the last digit, because
-the balanced circuit never excites the common mode. Under drive the coupled coils give 0.5 to 0.8 dB
-more output P1dB, 4 to 5 points more PAE and less AM-PM, because the even-harmonic current sees
-31.5 pH instead of 73.5 pH. The uncoupled 52.5 pH coil gives less differential inductance and tunes
-the interstage higher. It has 0.6 dB more small-signal gain at tt, but 0.4 to 0.6 dB less output
-P1dB and 3 points less PAE, and its AM-PM at ff_hot is four times the design's.
+the balanced circuit never excites the common mode. Under drive the coupled coils give 0.6 to 1.0 dB
+more output P1dB and 5 to 6 points more PAE, because the even-harmonic current sees 31.5 pH instead
+of 73.5 pH. The uncoupled 52.5 pH coil gives less differential inductance and 0.3 dB less gain, and
+0.4 to 0.8 dB less output P1dB. With the x1 tuning inductor the AM-PM is small in every case, and
+at ff_hot the coupled coils give the most (0.66 deg against 0.08 to 0.37 deg).
+
+## Output power
+
+The stage is current-limited at its 14 mA, so the output P1dB needs the CE and CB devices to reach
+their limits together, the class-AB rise of the stage current, and a load that the output balun
+presents with little loss. The stage-currents record (`make records/stage_currents.txt`, drive bench
+with every device's current saved, extracted stage) gives, per drive point:
+
+| figure | tt | ss_hot |
+|---|---|---|
+| CB/CE fundamental ratio, small signal to 3 dB past P1dB | 1.053 to 1.071 | 1.153 to 1.159 |
+| stage current, small signal and at the 1 dB point | 14.24 and 16.34 mA (+14.7%) | 13.97 and 14.89 mA (+4.7%) |
+| load at the core's output ports | 78.9 + j90.5 ohm | 118.2 + j84.2 ohm |
+| load at the CB collectors' current | 161.3 + j53.8 ohm | 171.8 - j20.9 ohm |
+| collector power reaching 50 ohm | 74.0% | 74.4% |
+
+The load-pull record (`make records/load_pull.txt`) drives the core into an ideal resistor and
+inductor across its output ports at ss_hot, ff_hot and the fast, 85 C, vcc 1.9 V crossing. At ss_hot
+the stage gives its most when the ports see about +j120 to +j150 ohm, which tunes out the
+collectors' and the port damping's capacitance. A balun with a Q of 12 that presents so much
+reactance passes only about 69% of the power, so the output balun was tuned for the balance of
+corners: 115 + j80 ohm at ss_hot and 53 + j79 ohm at ff_hot with 74% efficiency. The capacitors'
+corners halve the port's resistance from the slow corners to the fast ones.
 
 ## Breakdown and the cascode bias
 
@@ -196,12 +223,14 @@ gain row on the extracted stage), which ends in SIGNOFF PASS.
 
 ## What is not met
 
-- The output P1dB (rows op1db_tt and op1db, at least 6 dBm) and with it the peak PAE (pae_peak, at
-  least 15%) are not met on the extracted stage. Both were met on the schematic (6.37 dBm and
-  25.0% at ss_hot). The capacitance that the drawing adds at x1, and the common-mode damping that
-  x1 then needs, take 2 to 4 dB of output P1dB. Four attempts are recorded in
-  `notes/rc_stage-extracted-retune.md`, and the next step is a common-mode damping of x1 that the
-  differential mode does not see, or a smaller drawn x1.
+- The output P1dB at every corner (row op1db, at least 6 dBm) is missed at ss_hot (5.15 dBm) and
+  ss_cold (5.87 dBm) on the extracted stage. It is met at tt (op1db_tt, 6.34 dBm) and at the fast
+  corners, and the peak PAE is met everywhere. Three attempts on the measured mechanism are in
+  `notes/rc_stage-extracted-retune.md`. At ss_hot the stage gives at most about 7.7 dBm into a
+  lossless load at its ports, and only at a port reactance that a Q-12 balun presents at about 69%
+  efficiency.
+- The planted fault crossing_swapped (the ribbon coils' x2 ports swapped) is no longer caught: with
+  the x1 tuning inductor no row moves past its limit with it.
 - The stretch row imd3 (-30 dBc) is missed. At 0 dBm a tone the two-tone envelope peaks 6 dB above
   each tone, past the output P1dB, so it follows the open P1dB rows.
 - Two budgets of the plan stay listed in `signoff/pending`: the x2 window of 0.75 +- 0.05 V

@@ -96,12 +96,87 @@ No single inductance raises the output P1dB at both corners by more than about 1
 interstage loop raises it at tt alone and takes AM-PM past the specification's 3 deg there, and the
 input bus doubled drops S11 to -8.3 dB at tt with the 70 pH primary. None was kept.
 
+## What the saved currents showed
+The attempts above assumed that the lower devices reached their class-A current while the
+capacitance on x1 took part of it. The stage-currents record (`make records/stage_currents.txt`,
+first made on commit 303dea2) showed otherwise. At tt the CE devices never reach their limit (least
+collector current 3.8 mA a side, least Vce 0.62 V). The 200 fF x1 damping capacitors sat near series
+resonance with the coil and the CB emitters, so the coil carried 2.4 times the CE current at small
+signal. The CB emitter current reached zero with the CE at half swing, the ratio fell 1.6 dB by the
+1 dB point as the CB's emitter resistance rose, and the stage current rose only 3%. Without the x1
+network the ratio was 1.49, and on the schematic before drawing it had been 1.02 to 1.17.
+
+The x1 network could not simply go. Without it the common-mode K falls to -6.0 at ff_cold near
+44 GHz. `notes/rc_stage-cm-loop.md` names the loop: the CE devices' own feedback through Cbc into an
+x1 node that is inductive in the common mode.
+
+The attempts below are counted from these measurements. The figures of attempts 5 to 7 come from a
+seven-point copy of the drive bench with 4 ns of settling and the same sweep plan, run by hand on
+copies of the project, unless a make target or the drive bench is named. At tt it gave the drive
+bench's output P1dB to 0.01 dB on the landed design.
+
+## Attempt 5: the interstage ratio
+An inductor across x1a and x1b resonates x1's differential capacitance, so the CE current reaches
+the CB emitters without a step-up, and it carries no common-mode current.
+
+- Without the x1 network and with 550 or 750 pH across x1, the CB/CE ratio was 1.03 to 1.17 and flat
+  with drive, and the stage current rose 16% by the 1 dB point at tt. The output P1dB rose to
+  5.54 to 5.74 dBm at tt and 3.04 to 3.44 dBm at ss_hot (output balun as landed), but the
+  common-mode K fell to -10 at ff_cold.
+- A centre-tapped inductor with 5 to 40 ohm, or 2 to 5 ohm and 200 to 520 fF, at its tap did not
+  help (K -6 to -26 at ff_cold), since the tap's own common-mode inductance keeps x1 inductive.
+- The x1 network kept and 200 to 250 pH across x1 gave ratios of 1.00 to 1.19 at tt and 1.06 to 1.28
+  at ss_hot with the common-mode K unchanged (1.63 at ff_cold), because the inductor is invisible to
+  the common mode. The output P1dB was 5.39 dBm at tt and 2.59 to 2.84 dBm at ss_hot. The network's
+  capacitors now form a differential tank with the inductor, and its loss costs 0.4 to 0.8 dB against
+  the runs without the network.
+
+The design keeps the network and 220 pH across x1 (ratio 1.08 at tt and 1.16 at ss_hot at small
+signal).
+
+## Attempt 6: load-pull and the output damping
+The load-pull bench (`benches/load_pull.sp`) drives the core into an ideal resistor and inductor
+across its output ports in place of the output balun. At ss_hot the best output P1dB into the ideal
+load was 6.94 dBm, with the ports seeing 97 + j134 ohm. At that load the stage was voltage-limited
+(least CB Vce 0.35 V at the 1 dB point) with the CE at 5.5 mA of its 7 mA, and 0.94 dB was lost
+between the stage's ports and the load, most of it in damping_out's 1.5 kohm legs. The output legs
+went to 4.5 kohm and the input legs to 1 kohm, which holds the common-mode K at 1.48 (ff_cold) or more,
+since the low-frequency common-mode conductance matters at either port. The best output P1dB into
+the ideal load rose to 7.71 dBm (65 + j129 ohm at the ports), 7.49 dBm at 95 + j146 ohm and 7.19 dBm
+at 103 + j117 ohm. `make records/load_pull.txt` repeats the sweep on the final design at ss_hot,
+ff_hot and the fast, 85 C, vcc 1.9 V crossing, four loads a corner. At ss_hot it gives 6.76 to 7.73
+dBm into the ideal load, the most at 60 + j135 ohm. At the fast corners the inductive loads give 8.5
+to 8.9 dBm but leave the CB 0.20 to 0.34 V at the 1 dB point, and only the least inductive one
+(38 + j87 ohm, 6.6 to 6.7 dBm) keeps it at 0.47 to 0.60 V. One run at the crossing (400 ohm, 280 pH)
+stopped with a time step too small at its last point and gives no figure.
+
+## Attempt 7: the output balun
+The ports want +j120 to +j150 ohm, to tune out the collectors' and damping_out's capacitance. A
+Q-12 balun that presents it loses more: over the balun's coils, coupling and capacitors, the
+efficiency from the ports to 50 ohm fell from 0.76 at 96 + j61 ohm to 0.69 at 88 + j92 ohm (ss_hot,
+AC runs of the passives alone). The capacitors' corners also move the port's resistance by a factor
+of two between the slow and fast corners. Among eight candidates the output P1dB at ss_hot ran from
+3.59 dBm (the balun as landed) to 5.20 dBm, and the candidates that did best at ss_hot did worst at
+the fast corners. Couplings above what the three coils allow together (k3 below 2 k^2 - 1) gave
+plausible AC figures and stopped every transient, so they were dropped.
+
+The design takes the balance: 70 pH primary halves with k3 0.6, a 55 pH secondary with k 0.85 and
+122 fF, which presents 115 + j80 ohm at ss_hot and 53 + j79 ohm at ff_hot at 74% efficiency. The input
+balun was retuned for the new input impedance (2.2 nH primary, 205 pH secondary halves). The drive
+bench (`signoff sim signoff/alyribbonamp.toml drive`, all five corners, commit 2c773c0) gives:
+
+| corner | S21 (dB) | output P1dB (dBm) | peak PAE (%) | AM-PM (deg) | lower Vce peak (V) |
+|---|---|---|---|---|---|
+| tt | 17.47 | 6.34 | 23.0 | 0.05 | 1.16 |
+| ss_hot | 15.35 | 5.15 | 22.5 | 0.42 | 1.05 |
+| ss_cold | 17.57 | 5.87 | 23.0 | 0.06 | 1.09 |
+| ff_cold | 18.17 | 6.07 | 19.7 | 0.05 | 1.31 |
+| ff_hot | 15.65 | 6.35 | 19.9 | 0.66 | 1.29 |
+
 ## Where it stands
-The output P1dB is 2.25 to 4.03 dBm over the corners, almost independent of the gain (ff_cold has
-8.9 dB more gain than ss_hot and 1.5 dB more output P1dB). At tt near the output P1dB the upper devices
-keep 0.69 V of Vce or more and the stage current has risen by about 3%, so the output side does
-not clip. A likely cause, not yet probed in a run: the lower devices reach their class-A current
-while part of it still flows into the capacitance on x1 (their own, 60 fF of wiring and the 200 fF
-of damping), so the load sees less than the whole swing. Raising the output P1dB by 2 to 4 dB needs a common-mode damping of x1 that the differential mode
-does not see, or a smaller x1, which means redrawing the stage. The rows op1db_tt, op1db and
-pae_peak stay in `signoff/pending` with their best figures from the drive record above.
+op1db_tt and pae_peak are met. op1db is missed at ss_hot (5.15 dBm) and ss_cold (5.87 dBm) after the
+three attempts above. At ss_hot the stage delivers at most about 7.7 dBm into a lossless load at the
+ports, and only at a port reactance that a Q-12 balun presents at about 69% efficiency, so the
+output network alone costs 1.4 to 1.6 dB there. The remaining levers are outside the passives: less
+capacitance at the outputs (fewer CB devices, or damping_out's capacitors, which the common-mode K
+needs at 100 fF), or more CB headroom at the slow corners (vcb). x2 lowered by 15 to 24 mV at ss_hot gave 0.04 to 0.09 dB.

@@ -20,8 +20,9 @@ differential Rollett K below 1 at every frequency from 1 to 60 GHz, and its comm
 Cross-coupled cap_cmim of 14 fF from each lower collector to the opposite input cancelled most of the
 negative differential conductance. In the common mode the same capacitors add to Cbc, and the
 common-mode K at 60 GHz fell to -0.17 at ff_cold (0.56 with 9 fF). They were removed. Without them the
-common-mode K is at least 2.1 at every corner, and the differential K with the baluns still has wide
-margin.
+schematic's common-mode K was at least 2.1 at every corner, and the differential K with the baluns
+still had wide margin. The drawn and extracted stage needs the x1 damping network as well
+(`notes/rc_stage-cm-loop.md`).
 
 ## Transient start-up with alter
 A drive sweep that changed the source amplitude with `alter @vrf[sin]` in a loop stopped at the first

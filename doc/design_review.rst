@@ -380,7 +380,8 @@ and hand arithmetic. The figures below come from the runs named, on the extracte
      - The common-mode damping stays inside ``alyribbonamp_core``: the x1 network (200 fF a side to a
        2 ohm midpoint) and the port networks, whose legs were moved (4.5 kohm at the output, 1 kohm
        at the input) to take less of the collector power.
-     - cm bench at every corner (``signoff sim signoff/alyribbonamp.toml cm``, commit 2c773c0): least
+     - cm bench at every corner (``signoff sim signoff/alyribbonamp.toml cm``, commit 2c773c0, and the
+       CI run of d1e3180): least
        common-mode K 1.48 (ff_cold, 6 GHz) to 2.06 (ss_hot), delta at most 0.852. Without the x1
        network it falls to -6.03 at ff_cold (``records/cm_loop.txt``). The planted fault
        x1_damping_return_open (the midpoint resistor's return left open) takes it to -5.66 and fails
@@ -437,5 +438,5 @@ and hand arithmetic. The figures below come from the runs named, on the extracte
      - A 32-device replica adds about 8 mW to 57.0 mW at tt, past 60 mW.
      - minor
      - The lever was removed. The replica keeps 24 emitters.
-     - Trim bench at tt in the CI run: pq_total as in the electrical table of ``doc/datasheet.md``.
+     - Trim bench at tt in the CI run of d1e3180: pq_total 56.96 mW.
 

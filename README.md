@@ -55,35 +55,35 @@ of the bias blocks for the DC rows, the AM-AM/AM-PM model (fitted per corner to 
 stage) for model_gain and imd3, the RTL in Icarus for sar_logic and the routed logic for the flow
 rows. `doc/datasheet.md` carries the same table with the design around it.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit df017e5 -->
-Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit df017e5.
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit d1e3180 -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit d1e3180.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_28g_tt | ≥ 6 | dB | 19.21 |  |  |  |  | met | rc_stage extracted, others schematic |
-| op1db_tt | ≥ 6 | dBm | 4.026 |  |  |  |  | missed | rc_stage extracted, others schematic |
-| gain_28g | ≥ 6 | dB | 19.21 | 13.96 | 16.45 | 22.87 | 20.23 | met | rc_stage extracted, others schematic |
-| op1db | ≥ 6 | dBm | 4.026 | 2.249 | 3.029 | 3.793 | 3.735 | missed | rc_stage extracted, others schematic |
-| pae_peak | ≥ 15 | % | 18.49 | 13.68 | 15.24 | 17.95 | 18.66 | missed | rc_stage extracted, others schematic |
-| ampm | ≤ 3 | deg | 0.7312 | 1.074 | 1.118 | 0.6429 | 0.2798 | met | rc_stage extracted, others schematic |
-| vce_lower_peak | ≤ 1.5 | V | 1.007 | 0.974 | 1.007 | 1.05 | 1.031 | met | rc_stage extracted, others schematic |
-| k_dm | ≥ 1 |  | 4.749 | 6.388 | 5.3 | 3.166 | 4.462 | met | rc_stage extracted, others schematic |
-| delta_dm | ≤ 1 |  | 0.9161 | 0.899 | 0.9105 | 0.9334 | 0.9196 | met | rc_stage extracted, others schematic |
-| k_cm | ≥ 1 |  | 2.103 | 2.731 | 2.129 | 1.635 | 2.131 | met | rc_stage extracted, others schematic |
-| delta_cm | ≤ 1 |  | 0.8662 | 0.8592 | 0.871 | 0.8634 | 0.861 | met | rc_stage extracted, others schematic |
+| gain_28g_tt | ≥ 6 | dB | 17.47 |  |  |  |  | met | rc_stage extracted, others schematic |
+| op1db_tt | ≥ 6 | dBm | 6.339 |  |  |  |  | met | rc_stage extracted, others schematic |
+| gain_28g | ≥ 6 | dB | 17.47 | 15.35 | 17.57 | 18.17 | 15.65 | met | rc_stage extracted, others schematic |
+| op1db | ≥ 6 | dBm | 6.339 | 5.146 | 5.867 | 6.071 | 6.35 | missed | rc_stage extracted, others schematic |
+| pae_peak | ≥ 15 | % | 23.05 | 22.53 | 23 | 19.68 | 19.86 | met | rc_stage extracted, others schematic |
+| ampm | ≤ 3 | deg | 0.05375 | 0.4233 | 0.06234 | 0.04973 | 0.6643 | met | rc_stage extracted, others schematic |
+| vce_lower_peak | ≤ 1.5 | V | 1.157 | 1.052 | 1.092 | 1.309 | 1.292 | met | rc_stage extracted, others schematic |
+| k_dm | ≥ 1 |  | 5.605 | 7.394 | 6.459 | 4.07 | 4.865 | met | rc_stage extracted, others schematic |
+| delta_dm | ≤ 1 |  | 0.9154 | 0.9061 | 0.9141 | 0.9239 | 0.9164 | met | rc_stage extracted, others schematic |
+| k_cm | ≥ 1 |  | 1.72 | 2.056 | 1.69 | 1.48 | 1.807 | met | rc_stage extracted, others schematic |
+| delta_cm | ≤ 1 |  | 0.8454 | 0.8401 | 0.8518 | 0.841 | 0.8384 | met | rc_stage extracted, others schematic |
 | iq_trim | ≥ 12.88 and ≤ 15.12 | mA | 13.21 to 14.47 (20) | 13.6 to 14.48 (20) | 13.47 to 14.44 (20) | 13.17 to 14.37 (20) | 13.1 to 14.51 (20) | met | rc_stage extracted, others schematic |
 | iq_pretrim | reported | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | reported | rc_stage extracted, others schematic |
 | pq_total | ≤ 60 | mW | 56.96 |  |  |  |  | met | rc_stage extracted, others schematic |
 | bias_loop_pm | ≥ 45 | deg | 68.94 | 73.54 | 70.29 | 63.83 | 67.96 | met | bias_dac schematic |
 | startup_iq | ≥ 10.5 and ≤ 17.5 | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | met | rc_stage extracted, others schematic |
-| model_gain | ≤ 0.5 | dB | 0.05328 | 0.04677 | 0.05917 | 0.03055 | 0.01091 | met | model fitted to the extracted stage |
+| model_gain | ≤ 0.5 | dB | 0.01312 | 0.03055 | 0.03911 | 0.03426 | 0.04421 | met | model fitted to the extracted stage |
 | sar_logic | ≤ 0 |  | 0 |  |  |  |  | met | RTL in Icarus |
 | flow_setup | ≥ 0 | ns | 78.61 |  |  |  |  | met | routed logic |
 | flow_hold | ≥ 0 | ns | 0.1359 |  |  |  |  | met | routed logic |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | routed logic |
 | sar_cosim | ≥ 12.88 and ≤ 15.12 | mA | 14.21 | 13.96 | 14 | 13.89 | 14.17 | met | rc_stage extracted, others schematic |
-| imd3 | ≤ -30 (stretch) | dBc | -25.37 | -21.42 | -21.84 | -24.3 | -25.45 | stretch, missed | model fitted to the extracted stage |
-| s11 | ≤ -10 (stretch) | dB | -12.09 | -10.48 | -10.91 | -17.96 | -14.13 | stretch, met | rc_stage extracted, others schematic |
+| imd3 | ≤ -30 (stretch) | dBc | -31.76 | -28.47 | -30.44 | -30.81 | -31.11 | stretch, missed | model fitted to the extracted stage |
+| s11 | ≤ -10 (stretch) | dB | -20.88 | -24.14 | -27.79 | -12.12 | -12.51 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a

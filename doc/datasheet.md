@@ -97,9 +97,9 @@ corners halve the port's resistance from the slow corners to the fast ones.
 
 ## Breakdown and the cascode bias
 
-The upper (common-base) devices' collectors swing around vccpa and reach 2.69 to 2.85 V over the
+The upper (common-base) devices' collectors swing around vccpa and reach 2.85 to 3.26 V over the
 drive sweep at the five corners (collector_peak_v of the drive bench on the extracted stage, CI run
-of df017e5), so their Vce reaches about 2 V, above the npn13G2's 1.6 V BVceo. BVceo is the limit of a device whose base is open, where the avalanche current at the collector
+of d1e3180), so their Vce reaches about 2.5 V, above the npn13G2's 1.6 V BVceo. BVceo is the limit of a device whose base is open, where the avalanche current at the collector
 junction flows into the base and is multiplied by the current gain. The upper devices' bases are
 held at a low impedance instead. cb_bias sets vcb from a divider of a few hundred ohms with 2.4 pF of
 cap_cmim, each half's bases are fed from it through 230 ohm, and in rc_stage each half's bases have
@@ -111,7 +111,7 @@ The lower (common-emitter) devices' bases are fed through 26 kohm ballasts, a hi
 so BVceo applies to them. The cascode node x2 sits between 0.69 and 0.81 V over the corners
 (`records/bias_point.txt`, schematic netlists), because cb_bias tracks the stage's Vbe, and the
 interstage swing is kept small (omega L_dm I_peak near 0.16 V). The lower devices' Vce then stays below 1.5 V peak over the
-whole drive sweep at every corner (the row vce_lower_peak below, 1.05 V at worst).
+whole drive sweep at every corner (the row vce_lower_peak below, 1.31 V at worst, ff_cold).
 
 ## Ports and supplies
 
@@ -187,35 +187,35 @@ Every figure comes from `signoff run signoff/alyribbonamp.toml`, the run of CI, 
 its last column names. The limits are the specification's. Cells with mismatch seeds give the least
 and greatest value over the seeds, with their count.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit df017e5 -->
-Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit df017e5.
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit d1e3180 -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit d1e3180.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_28g_tt | ≥ 6 | dB | 19.21 |  |  |  |  | met | rc_stage extracted, others schematic |
-| op1db_tt | ≥ 6 | dBm | 4.026 |  |  |  |  | missed | rc_stage extracted, others schematic |
-| gain_28g | ≥ 6 | dB | 19.21 | 13.96 | 16.45 | 22.87 | 20.23 | met | rc_stage extracted, others schematic |
-| op1db | ≥ 6 | dBm | 4.026 | 2.249 | 3.029 | 3.793 | 3.735 | missed | rc_stage extracted, others schematic |
-| pae_peak | ≥ 15 | % | 18.49 | 13.68 | 15.24 | 17.95 | 18.66 | missed | rc_stage extracted, others schematic |
-| ampm | ≤ 3 | deg | 0.7312 | 1.074 | 1.118 | 0.6429 | 0.2798 | met | rc_stage extracted, others schematic |
-| vce_lower_peak | ≤ 1.5 | V | 1.007 | 0.974 | 1.007 | 1.05 | 1.031 | met | rc_stage extracted, others schematic |
-| k_dm | ≥ 1 |  | 4.749 | 6.388 | 5.3 | 3.166 | 4.462 | met | rc_stage extracted, others schematic |
-| delta_dm | ≤ 1 |  | 0.9161 | 0.899 | 0.9105 | 0.9334 | 0.9196 | met | rc_stage extracted, others schematic |
-| k_cm | ≥ 1 |  | 2.103 | 2.731 | 2.129 | 1.635 | 2.131 | met | rc_stage extracted, others schematic |
-| delta_cm | ≤ 1 |  | 0.8662 | 0.8592 | 0.871 | 0.8634 | 0.861 | met | rc_stage extracted, others schematic |
+| gain_28g_tt | ≥ 6 | dB | 17.47 |  |  |  |  | met | rc_stage extracted, others schematic |
+| op1db_tt | ≥ 6 | dBm | 6.339 |  |  |  |  | met | rc_stage extracted, others schematic |
+| gain_28g | ≥ 6 | dB | 17.47 | 15.35 | 17.57 | 18.17 | 15.65 | met | rc_stage extracted, others schematic |
+| op1db | ≥ 6 | dBm | 6.339 | 5.146 | 5.867 | 6.071 | 6.35 | missed | rc_stage extracted, others schematic |
+| pae_peak | ≥ 15 | % | 23.05 | 22.53 | 23 | 19.68 | 19.86 | met | rc_stage extracted, others schematic |
+| ampm | ≤ 3 | deg | 0.05375 | 0.4233 | 0.06234 | 0.04973 | 0.6643 | met | rc_stage extracted, others schematic |
+| vce_lower_peak | ≤ 1.5 | V | 1.157 | 1.052 | 1.092 | 1.309 | 1.292 | met | rc_stage extracted, others schematic |
+| k_dm | ≥ 1 |  | 5.605 | 7.394 | 6.459 | 4.07 | 4.865 | met | rc_stage extracted, others schematic |
+| delta_dm | ≤ 1 |  | 0.9154 | 0.9061 | 0.9141 | 0.9239 | 0.9164 | met | rc_stage extracted, others schematic |
+| k_cm | ≥ 1 |  | 1.72 | 2.056 | 1.69 | 1.48 | 1.807 | met | rc_stage extracted, others schematic |
+| delta_cm | ≤ 1 |  | 0.8454 | 0.8401 | 0.8518 | 0.841 | 0.8384 | met | rc_stage extracted, others schematic |
 | iq_trim | ≥ 12.88 and ≤ 15.12 | mA | 13.21 to 14.47 (20) | 13.6 to 14.48 (20) | 13.47 to 14.44 (20) | 13.17 to 14.37 (20) | 13.1 to 14.51 (20) | met | rc_stage extracted, others schematic |
 | iq_pretrim | reported | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | reported | rc_stage extracted, others schematic |
 | pq_total | ≤ 60 | mW | 56.96 |  |  |  |  | met | rc_stage extracted, others schematic |
 | bias_loop_pm | ≥ 45 | deg | 68.94 | 73.54 | 70.29 | 63.83 | 67.96 | met | bias_dac schematic |
 | startup_iq | ≥ 10.5 and ≤ 17.5 | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | met | rc_stage extracted, others schematic |
-| model_gain | ≤ 0.5 | dB | 0.05328 | 0.04677 | 0.05917 | 0.03055 | 0.01091 | met | model fitted to the extracted stage |
+| model_gain | ≤ 0.5 | dB | 0.01312 | 0.03055 | 0.03911 | 0.03426 | 0.04421 | met | model fitted to the extracted stage |
 | sar_logic | ≤ 0 |  | 0 |  |  |  |  | met | RTL in Icarus |
 | flow_setup | ≥ 0 | ns | 78.61 |  |  |  |  | met | routed logic |
 | flow_hold | ≥ 0 | ns | 0.1359 |  |  |  |  | met | routed logic |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | routed logic |
 | sar_cosim | ≥ 12.88 and ≤ 15.12 | mA | 14.21 | 13.96 | 14 | 13.89 | 14.17 | met | rc_stage extracted, others schematic |
-| imd3 | ≤ -30 (stretch) | dBc | -25.37 | -21.42 | -21.84 | -24.3 | -25.45 | stretch, missed | model fitted to the extracted stage |
-| s11 | ≤ -10 (stretch) | dB | -12.09 | -10.48 | -10.91 | -17.96 | -14.13 | stretch, met | rc_stage extracted, others schematic |
+| imd3 | ≤ -30 (stretch) | dBc | -31.76 | -28.47 | -30.44 | -30.81 | -31.11 | stretch, missed | model fitted to the extracted stage |
+| s11 | ≤ -10 (stretch) | dB | -20.88 | -24.14 | -27.79 | -12.12 | -12.51 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
 
 The stage alone has its own configuration, `signoff/rc_stage.toml` (DRC, LVS, extraction and the
@@ -231,8 +231,9 @@ gain row on the extracted stage), which ends in SIGNOFF PASS.
   efficiency.
 - The planted fault crossing_swapped (the ribbon coils' x2 ports swapped) is no longer caught: with
   the x1 tuning inductor no row moves past its limit with it.
-- The stretch row imd3 (-30 dBc) is missed. At 0 dBm a tone the two-tone envelope peaks 6 dB above
-  each tone, past the output P1dB, so it follows the open P1dB rows.
+- The stretch row imd3 (-30 dBc) is met at every corner but ss_hot (-28.5 dBc). At 0 dBm a tone the
+  two-tone envelope peaks 6 dB above each tone, past ss_hot's output P1dB, so it follows the open
+  op1db row there.
 - Two budgets of the plan stay listed in `signoff/pending`: the x2 window of 0.75 +- 0.05 V
   (0.694 to 0.812 V) and the Iq budget with a 0.5 K warmer stage added to the seed runs.
 
@@ -264,18 +265,20 @@ at each corner. The model bench runs the trim, an AC run at 28 GHz and its own e
 transient of the extracted stage, fits the model and gives the two-tone IMD3 (two tones 100 MHz
 apart at 0 dBm each at the output) from the fitted model.
 
-Fitted at each corner by the model bench of the CI run of commit df017e5 (S21 from its own AC run,
+Fitted at each corner by the model bench of the CI run of commit d1e3180 (S21 from its own AC run,
 G the model's small-signal gain, OP1dB the model's):
 
 | corner | S21 (dB) | G (dB) | A_s (dBm) | p | alpha (deg) | beta | OP1dB (dBm) | IMD3 (dBc) | fit rms (dB, deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.21 | 19.16 | 8.58 | 1.31 | 3.70 | 0.43 | 4.13 | -25.4 | 0.011, 0.038 |
-| ss_hot | 13.96 | 13.91 | 7.61 | 1.18 | 4.87 | 0.39 | 2.35 | -21.4 | 0.020, 0.053 |
-| ss_cold | 16.45 | 16.39 | 7.29 | 1.36 | 4.73 | 0.20 | 3.10 | -21.8 | 0.027, 0.116 |
-| ff_cold | 22.87 | 22.84 | 8.14 | 1.33 | 3.43 | 0.89 | 3.77 | -24.3 | 0.013, 0.049 |
-| ff_hot | 20.23 | 20.22 | 9.28 | 1.14 | 5.33 | 14.62 | 3.70 | -25.5 | 0.007, 0.084 |
+| tt | 17.47 | 17.48 | 12.18 | 1.13 | -6.85 | 0.00 | 6.51 | -31.8 | 0.007, 0.415 |
+| ss_hot | 15.35 | 15.32 | 10.34 | 1.22 | -7.44 | 0.00 | 5.35 | -28.5 | 0.011, 0.409 |
+| ss_cold | 17.57 | 17.53 | 10.30 | 1.35 | -4.91 | 0.00 | 6.08 | -30.4 | 0.016, 0.438 |
+| ff_cold | 18.17 | 18.20 | 12.79 | 1.03 | -11.67 | 0.00 | 6.19 | -30.8 | 0.009, 0.541 |
+| ff_hot | 15.65 | 15.69 | 14.02 | 0.95 | -19.63 | 0.00 | 6.64 | -31.1 | 0.008, 0.448 |
 
 The model's small-signal gain lies within 0.5 dB of the transistors' S21 at every corner (row
-model_gain). Its OP1dB lies within 0.1 dB of the drive bench's (row op1db in the table above). The model is memoryless, so it carries no bias drift under
+model_gain). Its OP1dB lies 0.12 to 0.29 dB above the drive bench's (row op1db in the table above). The phase now
+falls with drive in every corner and the fit drives beta to zero, so the AM-PM term is alpha u^2
+alone, with 0.41 to 0.54 deg rms. The model is memoryless, so it carries no bias drift under
 drive and no frequency response beyond 28 GHz. `notes/model-transient-step.md` gives the reason
 for its time step.

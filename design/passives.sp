@@ -81,14 +81,15 @@ xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the mid
 
 * INPUT BALUN
 * Primary from rfin to ground, secondary split at the centre tap. The 2.2 nH primary steps the
-* 50 ohm source up to the high-Q capacitive input of the lower array.
+* 50 ohm source up to the high-Q capacitive input of the lower array. The secondary taken whole is
+* 574 pH (2 x 205 pH with 0.4 between its halves) and couples 0.90 to the primary.
 .subckt balun_in rfin gnd inp inn ct
 lp rfin p1 2.2n
 rp p1 gnd 32.3                      ; Q 12 at 28 GHz
-ls1 inp s1 205p                     ; 239 pH with the stage's 34 pH input bus
-rs1 s1 ct 3.50                      ; Q 12 at 28 GHz, bus included
+ls1 inp s1 205p
+rs1 s1 ct 4.71                      ; Q 12 on the whole secondary's 574 pH, and the 34 pH input bus
 ls2 s2 inn 205p
-rs2 ct s2 3.50
+rs2 ct s2 4.71
 k1 lp ls1 0.75
 k2 lp ls2 0.75
 k3 ls1 ls2 0.4                      ; between the two halves of the secondary

@@ -81,7 +81,7 @@ RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.tx
 	records/drive_corners.txt records/stage_currents.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
 	records/ribbon_coupling.txt records/cosim_cases.txt records/search_match.txt \
-	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_candidates.txt records/load_pull.txt \
+	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_candidates.txt records/load_pull.txt records/balun_out.txt \
 	$(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
@@ -190,3 +190,7 @@ FORCE:
 LOAD_PULL_FIGURES := port_r_ohm|port_x_ohm|gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v|upper_vce_at_op1db_v
 records/load_pull.txt: layout
 	$(RECORD) $@ $(RECORDS_CONFIG) load_pull ss_hot,ff_hot,ff_hot_low "$(LOAD_PULL_FIGURES)" --at r_load=250,400 --at l_load=2.8e-10,3.2e-10 $(JOBS)
+
+# The output balun alone and with damping_out across its ports: presented impedance and efficiency
+records/balun_out.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) balun_out $(ALL_CORNERS) "balun_r_ohm|balun_x_ohm|balun_eff|port_r_ohm|port_x_ohm|port_eff" --schematic $(JOBS)

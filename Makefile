@@ -81,7 +81,7 @@ RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.tx
 	records/drive_corners.txt records/stage_currents.txt records/ballast.txt records/trim_seeds.txt records/trim_seeds_crossings.txt \
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
 	records/ribbon_coupling.txt records/cosim_cases.txt records/search_match.txt \
-	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_candidates.txt records/load_pull.txt \
+	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_loop_out.txt records/cm_candidates.txt records/load_pull.txt \
 	$(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
@@ -160,6 +160,10 @@ records/ribbon_coupling.txt: layout
 # too while the design still has it
 records/cm_loop.txt: layout
 	benches/cm_loop.sh $@ ff_cold
+
+# The output side's common-mode loop at ff_cold and ss_hot, with and without damping_out's capacitors
+records/cm_loop_out.txt: layout
+	benches/cm_loop_out.sh $@ ff_cold,ss_hot
 
 # Each candidate source or fix of that loop alone, in copies without the x1 damping network
 records/cm_candidates.txt: layout

@@ -79,8 +79,9 @@ def common_mode_band(folder):
 
 # COMMON-MODE LOOP
 
-# Sites of the loop bench, in order from the input to the CB bases
+# Sites of the loop benches, in order from the input to the CB bases, and from the output to them
 LOOP_SITES = ("port", "base", "x1", "x2", "b2")
+OUTPUT_LOOP_SITES = ("port", "collector", "x2", "b2")
 # The bench drives each node with 1 A
 LOOP_TEST_CURRENT = 1.0
 
@@ -124,17 +125,18 @@ def loop_site(path):
     return freq, node, device, branch
 
 
-def cm_loop(folder):
+def cm_loop(folder, sites=LOOP_SITES, prefix="cm_loop"):
     lines = ["# site  GHz  node (ohm)  device side (ohm)  branch side (ohm), a side, common mode"]
-    for site in LOOP_SITES:
-        freq, node, device, branch = loop_site(folder / f"cm_loop_{site}.txt")
+    width = max(len(site) for site in sites) + 1
+    for site in sites:
+        freq, node, device, branch = loop_site(folder / f"{prefix}_{site}.txt")
         least, least_freq = sparams.worst(freq, device.real, freq[0], freq[-1], min)
         _print(f"{site}_re_min_ohm", least)
         _print(f"{site}_re_min_ghz", least_freq / 1e9)
         for index, point in enumerate(freq):
             values = "  ".join(f"{z.real:8.2f} {z.imag:+8.2f}j" for z in (node[index], device[index], branch[index]))
-            lines.append(f"{site:5s} {point / 1e9:5.1f}  {values}")
-    (folder / "cm_loop_table.txt").write_text("\n".join(lines) + "\n")
+            lines.append(f"{site:{width}s} {point / 1e9:5.1f}  {values}")
+    (folder / f"{prefix}_table.txt").write_text("\n".join(lines) + "\n")
 
 
 # DRIVE SWEEP
@@ -314,7 +316,8 @@ def supplies_from_environment():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"sp": small_signal, "cm": common_mode, "cm_loop": cm_loop, "cm_band": common_mode_band,
+    benches = {"sp": small_signal, "cm": common_mode, "cm_loop": cm_loop,
+               "cm_loop_out": lambda folder: cm_loop(folder, OUTPUT_LOOP_SITES, "cm_loop_out"), "cm_band": common_mode_band,
                "drive": lambda folder: drive(folder, supplies_from_environment()),
                "load_pull": lambda folder: load_pull(folder, supplies_from_environment())}
     if len(argv) != 1 or argv[0] not in benches:

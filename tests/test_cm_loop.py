@@ -136,3 +136,17 @@ def test_band_fails_without_the_four_port(tmp_path):
     (tmp_path / "cm.txt").write_text("1e9 0.1 0.2\n")
     with pytest.raises(MeasurementError):
         post.common_mode_band(tmp_path)
+
+
+def test_output_sites(tmp_path, capsys):
+    for site in post.OUTPUT_LOOP_SITES:
+        write_site(tmp_path / f"cm_loop_out_{site}.txt", 10.0 - 5.0j, 22.0 + 5.0j)
+    write_site(tmp_path / "cm_loop_out_collector.txt", -4.0 + 30.0j, 22.0 + 5.0j)
+    post.cm_loop(tmp_path, post.OUTPUT_LOOP_SITES, "cm_loop_out")
+    found = figures(capsys.readouterr().out)
+    assert found["collector_re_min_ohm"] == pytest.approx(-4.0, abs=1e-6)
+    assert found["b2_re_min_ohm"] == pytest.approx(10.0, abs=1e-6)
+    assert "collector   50.0" in (tmp_path / "cm_loop_out_table.txt").read_text()
+    (tmp_path / "cm_loop_out_x2.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.cm_loop(tmp_path, post.OUTPUT_LOOP_SITES, "cm_loop_out")

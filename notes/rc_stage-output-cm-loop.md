@@ -50,7 +50,8 @@ inductive above 19 GHz (Xb > 0), and below that the intrinsic base resistance (R
 capacitive Ze does the same. The collectors are active unless the base is more capacitive, in phase,
 than the emitter source.
 
-This is why a shorter return does not close the band (0.1 pH still leaves -0.2 at 16-19 GHz) and a
+This is why a shorter return does not close the band (0.1 pH still leaves -0.20 to -0.25 at 16-19
+GHz, row V11 of "Design review of the plan") and a
 series resistance in each return barely moves it: the first leaves Rb against a capacitive Ze, the
 second adds to it. An ideal short from each base to ground gives -0.83 at 19 GHz (ff_cold).
 

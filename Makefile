@@ -127,9 +127,9 @@ records/cmp_offset.txt:
 records/drive_corners.txt: layout
 	$(RECORD) $@ $(CONFIG) drive $(ALL_CORNERS) "$(FIGURES_drive)" $(JOBS)
 
-# CE, CB, coil and x1-network currents at every drive point, per side
+# CE, CB, coil and x1-network currents, the CE bias and the damping networks' 2f0 at every drive point, per side
 records/stage_currents.txt: layout
-	benches/stage_currents.sh $@ tt,ss_hot $(JOBS)
+	benches/stage_currents.sh $@ $(ALL_CORNERS) $(JOBS)
 
 records/ballast.txt:
 	benches/ballast.sh $@

@@ -15,9 +15,11 @@ SIDES = ("a", "b")
 # Stage ports of each side: CE collector, CB emitter and CB collector
 PORTS = {"a": ("x1a", "x2a", "outp"), "b": ("x1b", "x2b", "outn")}
 
-# Columns of the stage record after the drive record's, a pair for each quantity
-STAGE_QUANTITIES = ("ce", "cb", "cb_emitter", "coil", "x1_network", "load")
-STAGE_VECTORS = tuple(f"{name}_{side}" for name in STAGE_QUANTITIES for side in SIDES)
+# Columns of the stage record after the drive record's, a pair for each quantity, then vbce.
+# ce_base is a side's mean CE base voltage, ce_base_top its highest CE base at each time.
+STAGE_QUANTITIES = ("ce", "cb", "cb_emitter", "coil", "x1_network", "load",
+                    "ce_base", "ce_base_top", "damping_in", "damping_out")
+STAGE_VECTORS = tuple(f"{name}_{side}" for name in STAGE_QUANTITIES for side in SIDES) + ("vbce",)
 RECORD_VECTORS = post.DRIVE_VECTORS + STAGE_VECTORS
 
 # Currents printed at f0 and 2f0
@@ -43,7 +45,7 @@ def _cards(text):
 
 
 def stage_devices(text, subcircuit="rc_stage"):
-    """The npn13G2 instances of each side's CE and CB rows, found by the nets they connect.
+    """The npn13G2 instances of each side's CE and CB rows, found by the nets they connect, and the CE bases.
 
     A CE device has its collector on x1 and its emitter on gnd, a CB device its collector on the
     output and its emitter on x2. Replica and dummy devices touch none of those ports.
@@ -54,7 +56,7 @@ def stage_devices(text, subcircuit="rc_stage"):
         roles[(x1, "gnd")] = ("ce", side)
         roles[(out, x2)] = ("cb", side)
     rf_nets = {net for side in SIDES for net in PORTS[side]}
-    found = {(role, side): [] for role in ("ce", "cb") for side in SIDES}
+    found = {(role, side): [] for role in ("ce", "cb", "ce_base") for side in SIDES}
 
     inside = ended = False
     for card in _cards(text):
@@ -81,10 +83,16 @@ def stage_devices(text, subcircuit="rc_stage"):
             continue
         if len(terms) != 5:
             raise MeasurementError(f"{words[0]}: an npn13G2 needs four nets")
-        collector, _, emitter, _ = terms[:4]
+        collector, base, emitter, _ = terms[:4]
         role = roles.get((collector, emitter))
         if role:
             found[role].append(keyword)
+            if role[0] == "ce":
+                # A base on a port has no ballast of its own to measure
+                if base in ports:
+                    raise MeasurementError(f"{words[0]}: a CE base on the port {base}")
+                if base not in found[("ce_base", role[1])]:
+                    found[("ce_base", role[1])].append(base)
         elif {collector, emitter} & rf_nets:
             raise MeasurementError(f"{words[0]} joins {collector} and {emitter}, which is no CE or CB device")
 
@@ -100,12 +108,14 @@ def stage_devices(text, subcircuit="rc_stage"):
 
 
 def device_commands(found, path):
-    """ngspice commands that name each side's device currents in list variables for save and the sums."""
+    """ngspice commands that name each side's device currents and CE bases in list variables."""
     lines = []
     for side in SIDES:
         for variable, role, current in (("ce", "ce", "ic"), ("cb", "cb", "ic"), ("cb_emitter", "cb", "ie")):
             vectors = " ".join(f"@q.{path}.{name}.qnpn13g2[{current}]" for name in found[(role, side)])
             lines.append(f"set {variable}_{side}_devices = ( {vectors} )")
+        nodes = " ".join(f"v({path}.{net})" for net in found[("ce_base", side)])
+        lines.append(f"set ce_base_{side}_nodes = ( {nodes} )")
     return "\n".join(lines) + "\n"
 
 
@@ -151,6 +161,14 @@ def side_point(record, side):
     result["port_voltage"] = measure.phasor(time, record[out], FREQ)
     result["port_current"] = phasors["load"]
     result["cb"] = phasors["cb"]
+
+    # CE bias under drive
+    result["ce_base_dc"] = measure.mean(time, record[f"ce_base_{side}"], FREQ)
+    result["vbce_dc"] = measure.mean(time, record["vbce"], FREQ)
+    result["ballast_drop"] = result["vbce_dc"] - result["ce_base_dc"]
+    result["ce_vbc_largest"] = -measure.least(time, record[x1] - record[f"ce_base_top_{side}"], FREQ)
+    for name in ("damping_in", "damping_out"):
+        result[f"{name}_2f0"] = _peak(time, record[f"{name}_{side}"], 2)
     return result
 
 
@@ -213,6 +231,22 @@ SIDE_COLUMNS = (
     ("ce_vce_least", "vce_ce min", 1), ("cb_vce_least", "vce_cb min", 1),
 )
 
+BIAS_COLUMNS = (
+    ("ce_base_dc", "base V", 1), ("vbce_dc", "vbce V", 1), ("ballast_drop", "ballast mV", 1e3),
+    ("ce_vbc_largest", "vbc max V", 1), ("x1_network_2f0", "x1net 2f0", 1e3),
+    ("damping_in_2f0", "d_in 2f0", 1e3), ("damping_out_2f0", "d_out 2f0", 1e3),
+)
+
+
+def _side_rows(results, columns):
+    rows = [" ".join(["point", "side"] + [f"{label:>10}" for _, label, _ in columns])]
+    for _, stage in results:
+        for side in SIDES:
+            values = stage["sides"][side]
+            cells = [f"{values[key] * scale:>10.3f}" for key, _, scale in columns]
+            rows.append(" ".join([f"{stage['number']:>5}", f"{side:>4}"] + cells))
+    return rows
+
 
 def _complex(value):
     sign = "-" if value.imag < 0 else "+"
@@ -228,13 +262,17 @@ def table(title, counts, results, summary):
         " cbe: CB emitter current (-[ie]). x1 rest: coil less x1net less ce at f0, the capacitive current at x1"
         " that [ic] leaves out. vce_ce, vce_cb: collector-emitter voltages.",
         "",
-        " ".join(["point", "side"] + [f"{label:>10}" for _, label, _ in SIDE_COLUMNS]),
     ]
-    for _, stage in results:
-        for side in SIDES:
-            values = stage["sides"][side]
-            cells = [f"{values[key] * scale:>10.3f}" for key, _, scale in SIDE_COLUMNS]
-            lines.append(" ".join([f"{stage['number']:>5}", f"{side:>4}"] + cells))
+    lines += _side_rows(results, SIDE_COLUMNS)
+    lines += [
+        "",
+        "Per side, the CE bias over the same cycles and the 2f0 currents into the damping networks, in mA."
+        " base: mean DC voltage of the side's CE bases. vbce: DC voltage of the ballasts' common end."
+        " ballast: vbce less base. vbc max: the largest base-collector voltage of any of the side's CE devices."
+        " x1net, d_in, d_out: into the x1 network at x1, into damping_in and damping_out at their ports.",
+        "",
+    ]
+    lines += _side_rows(results, BIAS_COLUMNS)
     lines += [
         "",
         "Per point: stage DC current from vccpa, differential impedance at the CB collectors' current and at"
@@ -276,6 +314,15 @@ def record(folder, supplies, title):
         for side in SIDES:
             post._print(f"ratio_{label}_{side}", stage["sides"][side]["ratio"])
     post._print("efficiency_ss", small["efficiency"])
+    post._print("efficiency_nearest", nearest["efficiency"])
+    post._print("z_col_r_ohm", nearest["impedance"].real)
+    post._print("z_col_x_ohm", nearest["impedance"].imag)
+    for label, stage in (("ss", small), ("nearest", nearest)):
+        sides = stage["sides"].values()
+        post._print(f"ce_base_{label}_v", np.mean([s["ce_base_dc"] for s in sides]))
+        post._print(f"ballast_{label}_mv", 1e3 * np.mean([s["ballast_drop"] for s in sides]))
+    post._print("vbce_nearest_v", np.mean([s["vbce_dc"] for s in nearest["sides"].values()]))
+    post._print("ce_vbc_nearest_v", max(s["ce_vbc_largest"] for s in nearest["sides"].values()))
 
 
 def _title():

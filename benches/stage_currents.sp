@@ -73,22 +73,33 @@ set x1_network_saves = ( @r.xdut.xcore.xcoils.xcda.r1[i] @r.xdut.xcore.xcoils.xc
 set x1_network_a_current = "@r.xdut.xcore.xcoils.xcda.r1[i] + l.xdut.xcore.xcoils.ltune#branch"
 set x1_network_b_current = "@r.xdut.xcore.xcoils.xcdb.r1[i] - l.xdut.xcore.xcoils.ltune#branch"
 
+* DAMPING NETWORKS
+* damping_in and damping_out are taken at their ports, by KCL on the port nets from the bus and balun
+* currents around them, so that a change inside either network needs no change here. Positive from
+* the port into the network.
+set damping_saves = ( l.xdut.xcore.xbuses.linp#branch l.xdut.xcore.xbuses.linn#branch l.xdut.xbalun_in.ls1#branch l.xdut.xbalun_in.ls2#branch l.xdut.xbalun_out.lo1#branch l.xdut.xbalun_out.lo2#branch @r.xdut.xbalun_out.xco.r1[i] )
+set damping_in_a_current = "-l.xdut.xbalun_in.ls1#branch - l.xdut.xcore.xbuses.linp#branch"
+set damping_in_b_current = "l.xdut.xbalun_in.ls2#branch - l.xdut.xcore.xbuses.linn#branch"
+set damping_out_a_current = "l.xdut.xcore.xbuses.loutp#branch - l.xdut.xbalun_out.lo1#branch - @r.xdut.xbalun_out.xco.r1[i]"
+set damping_out_b_current = "l.xdut.xcore.xbuses.loutn#branch + l.xdut.xbalun_out.lo2#branch + @r.xdut.xbalun_out.xco.r1[i]"
+
 * STAGE DEVICES
-* The extracted stage numbers its devices anew, so each side's CE and CB devices are listed from this
-* run's cells.spice. source reads a file as commands, not as a netlist, only when its name holds
+* The extracted stage numbers its devices and nets anew, so each side's CE and CB devices and CE base
+* nodes are listed from this run's cells.spice. source reads a file as commands, not as a netlist, only when its name holds
 * spice.rc.
 shell rm -f stage_devices.spice.rc
 shell PYTHONPATH=$ROOT python3 -m alyribbonamp.currents devices cells.spice xdut.xcore.xstage stage_devices.spice.rc
 source stage_devices.spice.rc
 
 * SAVES
-* The drive bench's vectors, then every CE and CB device's current, the coils, the x1 network and the
-* stage's output ports. [ic] and [ie] leave out the current of the overlap and extrinsic
+* The drive bench's vectors, then every CE and CB device's current, the coils, the x1 network, the
+* stage's output ports, every CE base, vbce and the currents around the damping networks. [ic] and [ie] leave out the current of the overlap and extrinsic
 * base-collector capacitances.
 save v(rfout) vccpa#branch vcc#branch vdd#branch v(xdut.xcore.x1a) v(xdut.xcore.x1b) v(xdut.xcore.outp_stage) v(xdut.xcore.outn_stage) v(xdut.xcore.x2a) v(xdut.xcore.x2b)
 save $ce_a_devices $ce_b_devices $cb_a_devices $cb_b_devices $cb_emitter_a_devices $cb_emitter_b_devices
 save l.xdut.xcore.xcoils.la#branch l.xdut.xcore.xcoils.lb#branch $x1_network_saves
 save l.xdut.xcore.xbuses.loutp#branch l.xdut.xcore.xbuses.loutn#branch
+save $ce_base_a_nodes $ce_base_b_nodes v(xdut.xcore.vbce) $damping_saves
 tran $&tmax $&tstop 0 $&tmax
 
 * SIDE SUMS
@@ -124,9 +135,35 @@ let x1_network_a = $x1_network_a_current
 let x1_network_b = $x1_network_b_current
 let load_a = l.xdut.xcore.xbuses.loutp#branch
 let load_b = l.xdut.xcore.xbuses.loutn#branch
+let damping_in_a = $damping_in_a_current
+let damping_in_b = $damping_in_b_current
+let damping_out_a = $damping_out_a_current
+let damping_out_b = $damping_out_b_current
+
+* CE BASES
+* Each side's mean base voltage and, at each time, its highest base, from which the CE's largest Vbc
+* is taken against x1. The highest is built as max(a, b) = (a + b + |a - b|)/2.
+let ce_base_a = 0
+let ce_base_top_a = -10
+let ce_base_count = 0
+foreach node $ce_base_a_nodes
+  let ce_base_a = ce_base_a + $node
+  let ce_base_top_a = 0.5*(ce_base_top_a + $node + abs(ce_base_top_a - $node))
+  let ce_base_count = ce_base_count + 1
+end
+let ce_base_a = ce_base_a/ce_base_count
+let ce_base_b = 0
+let ce_base_top_b = -10
+let ce_base_count = 0
+foreach node $ce_base_b_nodes
+  let ce_base_b = ce_base_b + $node
+  let ce_base_top_b = 0.5*(ce_base_top_b + $node + abs(ce_base_top_b - $node))
+  let ce_base_count = ce_base_count + 1
+end
+let ce_base_b = ce_base_b/ce_base_count
 
 * The columns' order is alyribbonamp.currents.RECORD_VECTORS.
-wrdata stage_record v(rfout) vccpa#branch vcc#branch vdd#branch v(xdut.xcore.x1a) v(xdut.xcore.x1b) v(xdut.xcore.outp_stage) v(xdut.xcore.outn_stage) v(xdut.xcore.x2a) v(xdut.xcore.x2b) ce_a ce_b cb_a cb_b cb_emitter_a cb_emitter_b coil_a coil_b x1_network_a x1_network_b load_a load_b
+wrdata stage_record v(rfout) vccpa#branch vcc#branch vdd#branch v(xdut.xcore.x1a) v(xdut.xcore.x1b) v(xdut.xcore.outp_stage) v(xdut.xcore.outn_stage) v(xdut.xcore.x2a) v(xdut.xcore.x2b) ce_a ce_b cb_a cb_b cb_emitter_a cb_emitter_b coil_a coil_b x1_network_a x1_network_b load_a load_b ce_base_a ce_base_b ce_base_top_a ce_base_top_b damping_in_a damping_in_b damping_out_a damping_out_b v(xdut.xcore.vbce)
 
 * ngspice 45 can crash while it frees a mismatch netlist after the run, so leave first.
 quit

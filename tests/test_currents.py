@@ -21,7 +21,8 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
     """A stage record of eight points, 4 settling and 20 measured cycles each, and its known figures.
 
     Each side carries 7 mA of bias. The CE fundamental is 1 mA times the point's drive, the CB's is
-    cb_scale times that, and the output voltages follow from the CB current through z_col.
+    cb_scale times that, and the output voltages follow from the CB current through z_col. The CE
+    bases swing against x1, so the largest Vbc is at the trough of x1.
     """
     pin = -4.0 + np.array([-20, -6, -4.5, -3, -1.5, 0, 1.5, 3])
     pout = pin + 14.0 - np.clip((pin + 8.0) / 4.0, 0, None)
@@ -50,11 +51,21 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
         columns[f"cb_emitter_{side}"] = 7e-3 - emitter_swing[index] * np.cos(omega_t)
         columns[f"x1{side}"] = 0.75 + (0.1 + 0.05 * index) * np.cos(omega_t)
         columns[f"x2{side}"] = 0.75 + 0.02 * np.cos(omega_t)
+        base = 0.915 - 0.01 * index
+        columns[f"ce_base_{side}"] = base - 0.05 * np.cos(omega_t)
+        columns[f"ce_base_top_{side}"] = columns[f"ce_base_{side}"] + 3e-3
+        columns[f"damping_in_{side}"] = (level * phasor_wave(omega_t, sign * 0.8e-3)
+                                         + 0.3e-3 * (1 + index) * np.cos(2 * omega_t + 0.5))
+        columns[f"damping_out_{side}"] = (level * phasor_wave(omega_t, sign * 2e-3j)
+                                          + 0.4e-3 * (1 + index) * np.cos(2 * omega_t - 1.0))
         known["sides"][side] = {
             "ce_f0": 1e-3, "ce_2f0": 0.2e-3, "cb_f0": cb_scale[index] * 1e-3, "cb_2f0": 0.1e-3,
             "coil_f0": 2.5e-3, "coil_2f0": 0.0, "x1_network_f0": 1.8e-3, "x1_network_2f0": 0.5e-3,
             "ratio": cb_scale[index], "x1_rest_f0": abs(coil - x1_network - ce),
             "cb_emitter_least": 7e-3 - emitter_swing[index], "ce_vce_least": 0.65 - 0.05 * index,
+            "ce_base_dc": base, "vbce_dc": 0.93, "ballast_drop": 0.93 - base,
+            "ce_vbc_largest": base + 3e-3 - 0.75 + 0.05 + 0.1 + 0.05 * index,
+            "damping_in_2f0": 0.3e-3 * (1 + index), "damping_out_2f0": 0.4e-3 * (1 + index),
         }
 
     # Output ports from the differential current out of the CB collectors
@@ -73,6 +84,7 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
     columns["i_vccpa"] = np.full_like(time, -14e-3) - 0.5e-3 * level
     columns["i_vcc"] = np.full_like(time, -1e-3)
     columns["i_vdd"] = np.full_like(time, -8e-3)
+    columns["vbce"] = 0.93 + 2e-3 * np.cos(2 * omega_t)
 
     table = np.column_stack([part for name in currents.RECORD_VECTORS for part in (time, columns[name])])
     np.savetxt(folder / "stage_record", table)
@@ -93,7 +105,8 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
 def test_devices_found_by_their_nets():
     found = currents.stage_devices((CASES / "stage_cells.spice").read_text())
     assert found == {("ce", "a"): ["x4", "x9"], ("ce", "b"): ["x7", "x11"],
-                     ("cb", "a"): ["x3"], ("cb", "b"): ["x5"]}
+                     ("cb", "a"): ["x3"], ("cb", "b"): ["x5"],
+                     ("ce_base", "a"): ["net_b1", "net_b2"], ("ce_base", "b"): ["net_b4", "net_b3"]}
 
 
 def test_device_commands_name_each_current():
@@ -103,7 +116,8 @@ def test_device_commands_name_each_current():
             in commands)
     assert "set cb_b_devices = ( @q.xdut.xcore.xstage.x5.qnpn13g2[ic] )" in commands
     assert "set cb_emitter_a_devices = ( @q.xdut.xcore.xstage.x3.qnpn13g2[ie] )" in commands
-    assert len(commands) == 6
+    assert "set ce_base_b_nodes = ( v(xdut.xcore.xstage.net_b4) v(xdut.xcore.xstage.net_b3) )" in commands
+    assert len(commands) == 8
 
 
 @pytest.mark.parametrize("old, new", [
@@ -113,6 +127,7 @@ def test_device_commands_name_each_current():
     ("X5 outn b2b x2b", "X5 outn b2b gnd"),
     ("X3 outp b2a x2a gnd npn13g2 nx=1", "X3 outp b2a x2a npn13g2 nx=1"),
     ("+ gnd\n", "\n"),
+    ("X9 x1a net_b2 gnd", "X9 x1a inp gnd"),
 ])
 def test_garbled_netlists_fail(old, new):
     text = (CASES / "stage_cells.spice").read_text()
@@ -126,7 +141,7 @@ def test_device_list_is_not_written_from_a_missing_netlist(tmp_path, capsys):
     assert currents.main(["devices", str(tmp_path / "cells.spice"), "xdut.xcore.xstage", str(target)]) == 1
     assert not target.exists()
     assert currents.main(["devices", str(CASES / "stage_cells.spice"), "xdut.xcore.xstage", str(target)]) == 0
-    assert target.read_text().count("set ") == 6
+    assert target.read_text().count("set ") == 8
 
 
 # SWEEP
@@ -143,6 +158,10 @@ def check_side(found, expected, point):
     # outp - x2a is 1.25 V plus the difference of two tones
     cb_vce_least = 1.25 - abs(point * expected["port_voltage"] - 0.02)
     assert found["cb_vce_least"] == pytest.approx(cb_vce_least, abs=1e-3)
+    for key in ("ce_base_dc", "vbce_dc", "ballast_drop", "ce_vbc_largest"):
+        assert found[key] == pytest.approx(expected[key], abs=2e-4), key
+    for key in ("damping_in_2f0", "damping_out_2f0"):
+        assert found[key] == pytest.approx(expected[key], rel=5e-3), key
 
 
 @pytest.mark.parametrize("cb_scale", [(2.0, 1.5), (1.5, 2.0)])
@@ -182,6 +201,35 @@ def test_collector_impedance_follows_the_cb_current(tmp_path):
     assert stage["impedance"] == pytest.approx(known["z_col"], rel=2e-3)
 
 
+def test_ce_bias_figures_keep_their_sign_and_scale(tmp_path):
+    # The sides differ by 10 mV of base and by a factor of 2 at 2f0, so a swapped side, a doubled
+    # amplitude or a difference taken the wrong way round each show
+    stage_sweep(tmp_path)
+    _, stage = currents.stage_results(tmp_path, SUPPLIES)[2]
+    a, b = stage["sides"]["a"], stage["sides"]["b"]
+    assert a["ballast_drop"] == pytest.approx(15e-3, abs=2e-4)
+    assert b["ballast_drop"] == pytest.approx(25e-3, abs=2e-4)
+    assert a["ce_vbc_largest"] == pytest.approx(0.318, abs=2e-4)
+    assert b["ce_vbc_largest"] == pytest.approx(0.358, abs=2e-4)
+    assert b["damping_in_2f0"] / a["damping_in_2f0"] == pytest.approx(2.0, rel=5e-3)
+    assert b["damping_out_2f0"] / a["damping_out_2f0"] == pytest.approx(2.0, rel=5e-3)
+
+
+def test_largest_vbc_is_base_above_collector(tmp_path):
+    # With the base swing in phase with x1 the junction never opens as far
+    stage_sweep(tmp_path)
+    record = np.loadtxt(tmp_path / "stage_record")
+    for side in currents.SIDES:
+        for name in (f"ce_base_{side}", f"ce_base_top_{side}"):
+            column = 2 * currents.RECORD_VECTORS.index(name) + 1
+            dc = np.mean(record[:, column])
+            record[:, column] = 2 * dc - record[:, column]
+    np.savetxt(tmp_path / "stage_record", record)
+    _, stage = currents.stage_results(tmp_path, SUPPLIES)[2]
+    assert stage["sides"]["a"]["ce_vbc_largest"] == pytest.approx(0.318 - 0.1, abs=2e-4)
+    assert stage["sides"]["a"]["ce_base_dc"] == pytest.approx(0.915, abs=2e-4)
+
+
 # COMPRESSION
 
 def sweep_results(ip1_dbm, stage_ma):
@@ -219,10 +267,12 @@ def test_record_writes_the_table_and_figures(tmp_path, capsys):
     assert "2 CE and 1 CB devices" in text
     assert "150.0 - j20.0" in text
     assert "the nearest drive point is 5" in text
-    assert len([line for line in text.splitlines() if line[:5].strip().isdigit()]) == 8 * 2 + 8
+    assert float(figures["ballast_nearest_mv"]) == pytest.approx(20.0, abs=0.2)
+    assert float(figures["ce_vbc_nearest_v"]) == pytest.approx(0.358, abs=2e-4)
+    assert len([line for line in text.splitlines() if line[:5].strip().isdigit()]) == 8 * 2 * 2 + 8
 
 
-@pytest.mark.parametrize("damage", ["record", "points", "cells", "columns"])
+@pytest.mark.parametrize("damage", ["record", "points", "cells", "columns", "vbce", "base"])
 def test_record_fails_on_a_missing_or_garbled_input(tmp_path, damage):
     stage_sweep(tmp_path)
     if damage == "record":
@@ -231,9 +281,16 @@ def test_record_fails_on_a_missing_or_garbled_input(tmp_path, damage):
         (tmp_path / "drive_points").write_text("0 -20 0.06\n")
     elif damage == "cells":
         (tmp_path / "cells.spice").unlink()
-    else:
+    elif damage == "columns":
         table = np.loadtxt(tmp_path / "stage_record")
         np.savetxt(tmp_path / "stage_record", table[:, :2 * len(post.DRIVE_VECTORS)])
+    elif damage == "vbce":
+        table = np.loadtxt(tmp_path / "stage_record")
+        np.savetxt(tmp_path / "stage_record", table[:, :-2])
+    else:
+        table = np.loadtxt(tmp_path / "stage_record")
+        table[100:, 2 * currents.RECORD_VECTORS.index("ce_base_b") + 1] = np.nan
+        np.savetxt(tmp_path / "stage_record", table)
     with pytest.raises(MeasurementError):
         currents.record(tmp_path, SUPPLIES, "STAGE CURRENTS AT tt")
     assert not (tmp_path / "stage_currents").exists()

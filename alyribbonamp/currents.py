@@ -221,6 +221,13 @@ def compression(results):
             "first": first, "nearest": nearest, "rise_pct": 100 * (end - start) / start}
 
 
+def vbc_at_op1db(results, summary):
+    """The CE's largest Vbc of either side, interpolated at OP1dB in output power."""
+    vbc = np.array([max(side["ce_vbc_largest"] for side in stage["sides"].values()) for _, stage in results])
+    order = np.argsort(summary["pout"])
+    return float(np.interp(summary["op1db"], summary["pout"][order], vbc[order]))
+
+
 # RECORD
 
 SIDE_COLUMNS = (
@@ -294,6 +301,7 @@ def table(title, counts, results, summary):
         f" the nearest drive point is {nearest[1]['number']} ({summary['pin'][summary['nearest']]:.2f} dBm in).",
         f"Stage DC current {first[0]['stage_ma']:.3f} mA at point {first[1]['number']} and"
         f" {nearest[0]['stage_ma']:.3f} mA at point {nearest[1]['number']}: {summary['rise_pct']:+.1f}%.",
+        f"Largest CE Vbc of either side at OP1dB, interpolated in output power: {summary['ce_vbc_op1db']:.3f} V.",
         "",
     ]
     return "\n".join(lines)
@@ -304,6 +312,7 @@ def record(folder, supplies, title):
     counts = {role: len(found[(role, "a")]) for role in ("ce", "cb")}
     results = stage_results(folder, supplies)
     summary = compression(results)
+    summary["ce_vbc_op1db"] = vbc_at_op1db(results, summary)
     (folder / "stage_currents").write_text(table(title, counts, results, summary))
 
     small, nearest = results[summary["first"]][1], results[summary["nearest"]][1]
@@ -323,6 +332,7 @@ def record(folder, supplies, title):
         post._print(f"ballast_{label}_mv", 1e3 * np.mean([s["ballast_drop"] for s in sides]))
     post._print("vbce_nearest_v", np.mean([s["vbce_dc"] for s in nearest["sides"].values()]))
     post._print("ce_vbc_nearest_v", max(s["ce_vbc_largest"] for s in nearest["sides"].values()))
+    post._print("ce_vbc_at_op1db_v", summary["ce_vbc_op1db"])
 
 
 def _title():

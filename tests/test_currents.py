@@ -52,7 +52,7 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
         columns[f"x1{side}"] = 0.75 + (0.1 + 0.05 * index) * np.cos(omega_t)
         columns[f"x2{side}"] = 0.75 + 0.02 * np.cos(omega_t)
         base = 0.915 - 0.01 * index
-        columns[f"ce_base_{side}"] = base - 0.05 * np.cos(omega_t)
+        columns[f"ce_base_{side}"] = base - 0.05 * level * np.cos(omega_t)
         columns[f"ce_base_top_{side}"] = columns[f"ce_base_{side}"] + 3e-3
         columns[f"damping_in_{side}"] = (level * phasor_wave(omega_t, sign * 0.8e-3)
                                          + 0.3e-3 * (1 + index) * np.cos(2 * omega_t + 0.5))
@@ -64,7 +64,7 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
             "ratio": cb_scale[index], "x1_rest_f0": abs(coil - x1_network - ce),
             "cb_emitter_least": 7e-3 - emitter_swing[index], "ce_vce_least": 0.65 - 0.05 * index,
             "ce_base_dc": base, "vbce_dc": 0.93, "ballast_drop": 0.93 - base,
-            "ce_vbc_largest": base + 3e-3 - 0.75 + 0.05 + 0.1 + 0.05 * index,
+            "ce_vbc_largest": base + 3e-3 - 0.75 + 0.1 + 0.05 * index,
             "damping_in_2f0": 0.3e-3 * (1 + index), "damping_out_2f0": 0.4e-3 * (1 + index),
         }
 
@@ -158,8 +158,9 @@ def check_side(found, expected, point):
     # outp - x2a is 1.25 V plus the difference of two tones
     cb_vce_least = 1.25 - abs(point * expected["port_voltage"] - 0.02)
     assert found["cb_vce_least"] == pytest.approx(cb_vce_least, abs=1e-3)
-    for key in ("ce_base_dc", "vbce_dc", "ballast_drop", "ce_vbc_largest"):
+    for key in ("ce_base_dc", "vbce_dc", "ballast_drop"):
         assert found[key] == pytest.approx(expected[key], abs=2e-4), key
+    assert found["ce_vbc_largest"] == pytest.approx(expected["ce_vbc_largest"] + 0.05 * point, abs=2e-4)
     for key in ("damping_in_2f0", "damping_out_2f0"):
         assert found[key] == pytest.approx(expected[key], rel=5e-3), key
 
@@ -209,8 +210,8 @@ def test_ce_bias_figures_keep_their_sign_and_scale(tmp_path):
     a, b = stage["sides"]["a"], stage["sides"]["b"]
     assert a["ballast_drop"] == pytest.approx(15e-3, abs=2e-4)
     assert b["ballast_drop"] == pytest.approx(25e-3, abs=2e-4)
-    assert a["ce_vbc_largest"] == pytest.approx(0.318, abs=2e-4)
-    assert b["ce_vbc_largest"] == pytest.approx(0.358, abs=2e-4)
+    assert a["ce_vbc_largest"] == pytest.approx(0.298, abs=2e-4)
+    assert b["ce_vbc_largest"] == pytest.approx(0.338, abs=2e-4)
     assert b["damping_in_2f0"] / a["damping_in_2f0"] == pytest.approx(2.0, rel=5e-3)
     assert b["damping_out_2f0"] / a["damping_out_2f0"] == pytest.approx(2.0, rel=5e-3)
 
@@ -226,7 +227,7 @@ def test_largest_vbc_is_base_above_collector(tmp_path):
             record[:, column] = 2 * dc - record[:, column]
     np.savetxt(tmp_path / "stage_record", record)
     _, stage = currents.stage_results(tmp_path, SUPPLIES)[2]
-    assert stage["sides"]["a"]["ce_vbc_largest"] == pytest.approx(0.318 - 0.1, abs=2e-4)
+    assert stage["sides"]["a"]["ce_vbc_largest"] == pytest.approx(0.298 - 0.06, abs=2e-4)
     assert stage["sides"]["a"]["ce_base_dc"] == pytest.approx(0.915, abs=2e-4)
 
 
@@ -257,7 +258,7 @@ def test_stage_current_fall_reads_negative():
 # RECORD
 
 def test_record_writes_the_table_and_figures(tmp_path, capsys):
-    stage_sweep(tmp_path, cb_scale=(2.0, 1.5))
+    known = stage_sweep(tmp_path, cb_scale=(2.0, 1.5))
     currents.record(tmp_path, SUPPLIES, "STAGE CURRENTS AT tt")
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["ratio_ss_a"]) == pytest.approx(2.0, rel=2e-3)
@@ -268,7 +269,12 @@ def test_record_writes_the_table_and_figures(tmp_path, capsys):
     assert "150.0 - j20.0" in text
     assert "the nearest drive point is 5" in text
     assert float(figures["ballast_nearest_mv"]) == pytest.approx(20.0, abs=0.2)
-    assert float(figures["ce_vbc_nearest_v"]) == pytest.approx(0.358, abs=2e-4)
+    assert float(figures["ce_vbc_nearest_v"]) == pytest.approx(0.308 + 0.05 * 0.9, abs=2e-4)
+    pout = 10 * np.log10(known["pout_w"] / 1e-3)
+    op1db = float(figures["op1db_dbm"])
+    assert float(figures["ce_vbc_at_op1db_v"]) == pytest.approx(
+        np.interp(op1db, pout, 0.308 + 0.05 * known["drive"]), abs=2e-4)
+    assert "interpolated in output power: " in text
     assert len([line for line in text.splitlines() if line[:5].strip().isdigit()]) == 8 * 2 * 2 + 8
 
 

@@ -185,8 +185,12 @@ crossings: $(CROSSING_BENCHES:%=records/crossings_%.txt) records/drive_crossing.
 .PHONY: records crossings FORCE $(filter-out records/crossings_%.txt,$(RECORD_FILES))
 FORCE:
 
-# The drive sweep into an ideal load across the core's output ports, in place of the output balun,
-# at the slow corner and the two hot fast ones
+# The drive sweep into an ideal load across the core's output ports, in place of the output balun, at
+# every corner and the fast, hot, low-supply crossing. The grid is every pair of LOAD_PULL_R (ohm) and
+# LOAD_PULL_L (H), for example LOAD_PULL_R=150,250,400 LOAD_PULL_L=2.6e-10,3.0e-10 on the make line.
+LOAD_PULL_CORNERS ?= $(ALL_CORNERS),ff_hot_low
+LOAD_PULL_R ?= 250,400
+LOAD_PULL_L ?= 2.8e-10,3.2e-10
 LOAD_PULL_FIGURES := port_r_ohm|port_x_ohm|gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v|upper_vce_at_op1db_v
 records/load_pull.txt: layout
-	$(RECORD) $@ $(RECORDS_CONFIG) load_pull ss_hot,ff_hot,ff_hot_low "$(LOAD_PULL_FIGURES)" --at r_load=250,400 --at l_load=2.8e-10,3.2e-10 $(JOBS)
+	$(RECORD) $@ $(RECORDS_CONFIG) load_pull $(LOAD_PULL_CORNERS) "$(LOAD_PULL_FIGURES)" --at r_load=$(LOAD_PULL_R) --at l_load=$(LOAD_PULL_L) $(JOBS)

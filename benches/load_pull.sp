@@ -43,9 +43,10 @@ set small_gain = "$&small_gain"
 let r_tmp = @rload[r]
 echo "$&r_tmp" > load_resistance
 
-* The load that the stage's output ports see through their 16 pH bus, damping_out included
+* The load that the stage's own output ports see: their 16 pH bus, whatever the core holds at its
+* output ports (damping_out) and the ideal load
 let port_current = (l.xdut.xcore.xbuses.loutp#branch - l.xdut.xcore.xbuses.loutn#branch)/2
-let port_z = (v(outp) - v(outn))/port_current
+let port_z = (v(xdut.xcore.outp_stage) - v(xdut.xcore.outn_stage))/port_current
 let port_r = real(port_z)
 let port_x = imag(port_z)
 echo "port_r_ohm = $&port_r"

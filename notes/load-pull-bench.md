@@ -23,3 +23,40 @@ with k3 0.4 or 0.6 between the halves gave sensible AC figures, but every drive 
 with a time step too small. Three coils coupled at k1, k2 and k3 are physical only while the
 coupling matrix stays positive definite, which for k1 = k2 = k needs k3 of at least 2 k^2 - 1. The
 design's balun (k 0.85, k3 0.6) keeps that margin.
+
+## Corners, load grid and figures
+
+`make records/load_pull.txt` runs the bench at the five corners and at the fast, 85 C, vcc 1.9 V,
+vdd 1.08 V crossing (ff_hot_low). The load grid is every pair of the make variables below, and the
+corners can be narrowed the same way.
+
+| variable | default | meaning |
+|---|---|---|
+| LOAD_PULL_R | 250,400 | resistance across the core's output ports, ohm |
+| LOAD_PULL_L | 2.8e-10,3.2e-10 | inductance in parallel with it, H |
+| LOAD_PULL_CORNERS | the five corners and ff_hot_low | corners and crossings |
+
+Each run prints, from the AC run at the trimmed bias and the drive sweep:
+
+| figure | meaning |
+|---|---|
+| port_r_ohm, port_x_ohm | differential impedance that the stage's own output ports see at 28 GHz |
+| op1db_dbm | output P1dB into the ideal load |
+| pae_peak_pct | peak PAE on the collector supply |
+| ampm_deg | AM-PM up to OP1dB - 3 dB |
+| upper_vce_at_op1db_v | least CB Vce, interpolated at OP1dB |
+| vce_peak_v | lower (CE) Vce peak over the whole record |
+
+The port impedance is now taken at the stage's ports (outp_stage, outn_stage), so it includes the
+16 pH output bus on each side. The earlier record took it at the core's ports, behind the bus, and
+its figures read about j5.6 ohm lower than the same load reads now. The bench names the buses and
+its own load, and none of damping_out's parts, so it follows any change inside the core.
+
+## The crossing run that printed nothing
+
+The run at ff_hot_low with 400 ohm and 280 pH (the earlier record) stopped with 'timestep too
+small' at 7.25714e-08 s on a CB device of side b. That time is the transient's stop time to the six
+digits printed, so the run failed within its last time step, at the end of the last drive point
+(3 dB above the estimated input P1dB). The other eleven runs of that record, three of them at
+ff_hot_low, ended on the same stop, so the stop alone is not the cause. The run was not
+repeated, and the cause is not known.

@@ -5,10 +5,11 @@ capacitors near series resonance with the coil-and-CB path, the CB carries more 
 than the CE and cuts off first. To follow this while the interstage changes, we keep a record of the
 currents at every drive point, made on the landed design now and again on the final one.
 
-`make records/stage_currents.txt` runs the testbench `benches/stage_currents.sp` at tt and ss_hot with
-rc_stage extracted. The testbench is a copy of the drive testbench with the same trim and sweep plan,
-so its output powers and OP1dB equal those of the drive testbench. It also saves each side's device,
-coil, x1-network and output-port currents, and `alyribbonamp.currents` prints two tables a corner.
+`make records/stage_currents.txt` runs the testbench `benches/stage_currents.sp` at the five corners
+with rc_stage extracted. The testbench is a copy of the drive testbench with the same trim and sweep
+plan, so its output powers and OP1dB equal those of the drive testbench. It also saves each side's
+device, coil, x1-network and output-port currents, the CE bases, vbce and the currents around the
+damping networks, and `alyribbonamp.currents` prints three tables a corner.
 
 ## How the figures are taken
 
@@ -24,9 +25,16 @@ coil, x1-network and output-port currents, and `alyribbonamp.currents` prints tw
 - The CB/CE ratio is the ratio of the per-side fundamentals of the CB and CE collector currents.
 - The point nearest P1dB is the one nearest in input power. The DC rise runs from the first
   (small-signal) point to that point.
+- The CE base voltage of a side is the mean of its 16 base nodes (between each ballast and its
+  device), and its DC value is the mean over the measured cycles. vbce is the ballasts' common end.
+  The ballast drop is vbce less the base DC, so it is positive while the bases draw current.
+- The CE's largest Vbc is the highest of the side's 16 bases less x1, at its largest over the
+  measured cycles. A positive value is a forward base-collector junction.
+- The 2f0 currents into damping_in and damping_out are taken at the networks' ports, as described
+  below, and into the x1 network at x1 as before.
 
-The sides are summed in ngspice before the record is written, so the record holds 22 vectors
-(about 100 MB a corner in the run folder) rather than 88.
+The sides are summed in ngspice before the record is written, so the record holds 31 vectors
+(about 170 to 190 MB a corner in the run folder) rather than the 129 that ngspice saves.
 
 | vector | positive |
 |---|---|
@@ -35,6 +43,9 @@ The sides are summed in ngspice before the record is written, so the record hold
 | coil | through the coil from x2 to x1 |
 | x1net | from x1 into the x1 network |
 | load | from the stage's output port into the output network (the bus inductor's current) |
+| ce_base, ce_base_top | mean and highest of the side's CE base voltages |
+| damping_in, damping_out | from the network's port into the network |
+| vbce | voltage, one for both sides |
 
 With these signs every DC current is positive (about 7 mA a side), except x1net, which carries none.
 
@@ -61,38 +72,40 @@ emitters. A least value near zero therefore marks the drive at which the CB star
 - p_col is the power at f0 into the output network at the stage's port, summed over both sides.
   p_50/p_col is the output network's efficiency.
 
-## Results on the landed design
+## Results at the start
 
-From `records/stage_currents.txt` (extracted stage). "P1dB" is the drive point nearest P1dB in input
-power.
+`records/stage_currents.txt` was made on main at 600fbe2 with this testbench (commit d7d897b), by
+`make records/stage_currents.txt JOBS="-j 4"`. ss_hot ran past the bench's 30-minute time-out there
+and printed nothing, so it was run again alone with the time-out at 60 minutes (`signoff sim
+benches/records.toml stage_currents --corner ss_hot --out build/stage_currents_ss_hot -j 1`), and
+its output follows the make target's in the record. The figures repeat those of the earlier
+two-corner record at tt and ss_hot. "P1dB" is the drive point nearest P1dB in input power, and the
+voltages are side a's (side b agrees within a few uV).
 
-| figure | tt, small signal | tt, P1dB (point 2) | tt, point 3 | ss_hot, small signal | ss_hot, P1dB (point 1) |
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| gain compression | 0 dB | 0.81 dB | 1.22 dB | 0 dB | 0.87 dB |
-| CE fundamental | 0.50 mA | 3.07 mA | 3.69 mA | 0.79 mA | 4.01 mA |
-| coil fundamental | 1.22 mA | 6.64 mA | 7.52 mA | 1.37 mA | 6.21 mA |
-| x1 network fundamental | 0.86 mA | 4.80 mA | 5.53 mA | 1.14 mA | 5.35 mA |
-| CB fundamental | 1.20 mA | 6.53 mA | 7.40 mA | 1.35 mA | 6.14 mA |
-| CB/CE ratio | 2.39 | 2.12 | 2.00 | 1.71 | 1.53 |
-| least CB emitter current | 5.91 mA | 1.06 mA | 0.44 mA | 5.62 mA | 1.14 mA |
-| least CE collector current | 6.62 mA | 4.30 mA | 3.81 mA | 6.23 mA | 3.44 mA |
-| stage DC current | 14.22 mA | 14.48 mA | 14.61 mA | 13.97 mA | 14.24 mA |
-| z_col | 153.0 - j17.7 ohm | 152.9 - j17.7 ohm | 152.9 - j17.7 ohm | 118.0 - j62.4 ohm | 117.9 - j62.3 ohm |
-| p_50/p_col | 0.70 | 0.70 | 0.70 | 0.71 | 0.71 |
+| OP1dB | 6.34 dBm | 5.15 dBm | 5.87 dBm | 6.07 dBm | 6.35 dBm |
+| P1dB point | 4 | 3 | 4 | 4 | 4 |
+| stage DC rise to P1dB | +14.7% | +4.7% | +8.7% | +33.4% | +30.5% |
+| CE base DC, small signal / P1dB | 0.840 / 0.837 V | 0.802 / 0.798 V | 0.889 / 0.886 V | 0.869 / 0.867 V | 0.779 / 0.774 V |
+| vbce | 0.856 V | 0.845 V | 0.908 V | 0.874 V | 0.790 V |
+| ballast drop, small signal / P1dB | 15.4 / 19.0 mV | 42.5 / 46.5 mV | 19.3 / 22.1 mV | 4.8 / 7.2 mV | 10.7 / 15.9 mV |
+| CE's largest Vbc, small signal | 0.113 V | 0.143 V | 0.183 V | 0.094 V | 0.042 V |
+| CE's largest Vbc at OP1dB | 0.313 V | 0.321 V | 0.367 V | 0.311 V | 0.287 V |
+| 2f0 into x1 net / damping_in / damping_out at P1dB | 1.08 / 0.09 / 0.70 mA | 0.78 / 0.07 / 0.41 mA | 0.94 / 0.07 / 0.52 mA | 1.48 / 0.13 / 1.06 mA | 1.58 / 0.18 / 1.23 mA |
+| p_50/p_col | 0.741 | 0.744 | 0.744 | 0.736 | 0.736 |
+| z_col at P1dB | 161.0 + j53.8 ohm | 171.4 - j21.2 ohm | 172.4 - j19.1 ohm | 114.3 + j89.4 ohm | 115.1 + j89.0 ohm |
 
-- At tt the ratio falls from 2.39 to 2.12 by P1dB, and the stage current rises by only 1.9% (2.0% at
-  ss_hot). The CB emitter current reaches zero between points 3 and 4, while the CE collector current
-  never falls below 1.3 mA over the whole sweep.
-- At ss_hot the ratio is lower (1.71) but falls in the same way. The load at the collectors is far
-  more capacitive there (118 - j62 ohm against 153 - j18 ohm at tt), and the output network alone
-  presents 148 + j28 ohm against 118 + j68 ohm.
-- Most of the coil's current at tt flows in the x1 network (0.86 of 1.22 mA at small signal), and
-  the CE supplies only 0.50 mA of it. The network's 2f0 current is 0.8 mA a side at tt point 3.
-
-The tt figures agree with an earlier reading of the landed design's waveforms within 0.01 mA and
-0.01 in the ratio, taken at point 3. Point 3 is the first point compressed by more than 1 dB, and the
-record names point 2 as nearest because P1dB (-14.02 dBm in) lies 0.69 dB above point 2 and 0.81 dB
-below point 3.
+- vbce holds within 1 mV over the sweep at every corner, while the CE bases fall by 2 to 5 mV by P1dB
+  and by 5 to 12 mV at the top point. The ballast drop therefore rises with drive, as the rectified
+  base current flows through the ballasts (tt 15.4 to 23.3 mV over the sweep, ss_hot 42.5 to 54.5 mV).
+- ss_hot's ballasts drop about three times tt's at the same 14 mA, so its DC degeneration under
+  drive is the largest of the corners, and its stage current rises least (4.7%).
+- The CE's base-collector junction is forward by 0.29 to 0.37 V at OP1dB at every corner, the most
+  at ss_cold, which already sits 0.18 V forward at its small-signal peak.
+- damping_out takes half to four fifths of the x1 network's 2f0 current at P1dB, and damping_in
+  about a tenth of it.
+- The output network passes 0.736 to 0.744 of the port's power to 50 ohm, flat with drive.
 
 ## Changing the x1 network
 
@@ -105,3 +118,21 @@ record's format stay as they are.
 
 The coil, device and port names are those of the present passives. A change of coil or bus names
 in `design/passives.sp` must be carried into the testbench's saves and sums.
+
+## The damping networks
+
+The testbench names no part of damping_in or damping_out, so either can change without a change
+here. The block `DAMPING NETWORKS` takes each network's current at its port by KCL on the port's
+net, from the inductors and the capacitor around it:
+
+| network | side a | side b |
+|---|---|---|
+| damping_in | - ls1 - linp | ls2 - linn |
+| damping_out | loutp - lo1 - xco | loutn + lo2 + xco |
+
+linp, linn, loutp and loutn are the stage's buses, ls1 and ls2 the input balun's secondary, lo1 and
+lo2 the output balun's primary halves and xco its trim capacitor (current from outp to outn). A new
+element on one of these nets, or a new name for one of these parts, is carried into that block.
+Both networks carry no DC, so a branch missed or taken with the wrong sign shows as 7 to 14 mA of
+DC. A shortened copy of the testbench (two drive points, 0.3 ns of settling, at tt, on the commit
+that added the block) gave under 2 uA of DC in all four, against 7.1 mA in the bus.

@@ -49,7 +49,10 @@ Each run prints, from the AC run at the trimmed bias and the drive sweep:
 
 The port impedance is now taken at the stage's ports (outp_stage, outn_stage), so it includes the
 16 pH output bus on each side. The earlier record took it at the core's ports, behind the bus, and
-its figures read about j5.6 ohm lower than the same load reads now. The bench names the buses and
+its figures read about j5.6 ohm lower than the same load reads now. At ss_hot with 400 ohm and
+280 pH the ports read 60.0 + j140.5 ohm, against 60.0 + j134.9 ohm in the earlier record (the AC run
+of `signoff sim benches/records.toml load_pull --corner ss_hot --at r_load=400 --at l_load=2.8e-10
+--out build/load_pull_ss_hot -j 1` on commit bd38bc0). The bench names the buses and
 its own load, and none of damping_out's parts, so it follows any change inside the core.
 
 ## The crossing run that printed nothing

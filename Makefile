@@ -195,7 +195,7 @@ FORCE:
 LOAD_PULL_CORNERS ?= $(ALL_CORNERS),ff_hot_low
 LOAD_PULL_R ?= 250,400
 LOAD_PULL_L ?= 2.8e-10,3.2e-10
-LOAD_PULL_FIGURES := port_r_ohm|port_x_ohm|gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v|upper_vce_at_op1db_v
+LOAD_PULL_FIGURES := port_r_ohm|port_x_ohm|stage_r_ohm|stage_x_ohm|gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v|upper_vce_at_op1db_v
 records/load_pull.txt: layout
 	$(RECORD) $@ $(RECORDS_CONFIG) load_pull $(LOAD_PULL_CORNERS) "$(LOAD_PULL_FIGURES)" --at r_load=$(LOAD_PULL_R) --at l_load=$(LOAD_PULL_L) $(JOBS)
 

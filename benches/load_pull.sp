@@ -43,14 +43,19 @@ set small_gain = "$&small_gain"
 let r_tmp = @rload[r]
 echo "$&r_tmp" > load_resistance
 
-* The load that the stage's own output ports see: their 16 pH bus, whatever the core holds at its
-* output ports (damping_out) and the ideal load
+* The load at the core's output ports, where the output balun lands (damping_out included), and
+* the same through the 16 pH buses at the stage's own ports
 let port_current = (l.xdut.xcore.xbuses.loutp#branch - l.xdut.xcore.xbuses.loutn#branch)/2
-let port_z = (v(xdut.xcore.outp_stage) - v(xdut.xcore.outn_stage))/port_current
+let port_z = (v(outp) - v(outn))/port_current
 let port_r = real(port_z)
 let port_x = imag(port_z)
 echo "port_r_ohm = $&port_r"
 echo "port_x_ohm = $&port_x"
+let stage_z = (v(xdut.xcore.outp_stage) - v(xdut.xcore.outn_stage))/port_current
+let stage_r = real(stage_z)
+let stage_x = imag(stage_z)
+echo "stage_r_ohm = $&stage_r"
+echo "stage_x_ohm = $&stage_x"
 setplot const
 let pin_est = 8 + 1 - $small_gain
 echo "gain_ac_db = $small_gain"

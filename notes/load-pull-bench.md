@@ -40,20 +40,22 @@ Each run prints, from the AC run at the trimmed bias and the drive sweep:
 
 | figure | meaning |
 |---|---|
-| port_r_ohm, port_x_ohm | differential impedance that the stage's own output ports see at 28 GHz |
+| port_r_ohm, port_x_ohm | differential impedance at the core's output ports, where the balun lands, damping_out included |
+| stage_r_ohm, stage_x_ohm | the same through the 16 pH output buses, at the stage's own ports |
 | op1db_dbm | output P1dB into the ideal load |
 | pae_peak_pct | peak PAE on the collector supply |
 | ampm_deg | AM-PM up to OP1dB - 3 dB |
 | upper_vce_at_op1db_v | least CB Vce, interpolated at OP1dB |
 | vce_peak_v | lower (CE) Vce peak over the whole record |
 
-The port impedance is now taken at the stage's ports (outp_stage, outn_stage), so it includes the
-16 pH output bus on each side. The earlier record took it at the core's ports, behind the bus, and
-its figures read about j5.6 ohm lower than the same load reads now. At ss_hot with 400 ohm and
-280 pH the ports read 60.0 + j140.5 ohm, against 60.0 + j134.9 ohm in the earlier record (the AC run
-of `signoff sim benches/records.toml load_pull --corner ss_hot --at r_load=400 --at l_load=2.8e-10
---out build/load_pull_ss_hot -j 1` on commit bd38bc0). The bench names the buses and
-its own load, and none of damping_out's parts, so it follows any change inside the core.
+The bench prints the load at both places. At the core's ports it is what the output balun must
+present with damping_out across it, and it compares with the earlier record. At the stage's own
+ports it includes the 16 pH output bus on each side and reads about j5.6 ohm higher. At ss_hot with
+400 ohm and 280 pH the stage's ports read 60.0 + j140.5 ohm, against 60.0 + j134.9 ohm at the core's
+ports in the earlier record (the AC run of `signoff sim benches/records.toml load_pull --corner
+ss_hot --at r_load=400 --at l_load=2.8e-10 --out build/load_pull_ss_hot -j 1` on commit bd38bc0).
+The bench names the buses and its own load, and none of damping_out's parts, so it follows any
+change inside the core.
 
 ## The crossing run that printed nothing
 

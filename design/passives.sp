@@ -54,28 +54,30 @@ loutn outn outn_far 16p
 
 * COMMON-MODE DAMPING AT THE STAGE'S PORTS
 * Capacitors from each side to a midpoint, and the resistor on the midpoint, carry no differential
-* current. The resistors in parallel with the capacitors hold the common-mode conductance at 1 GHz,
-* where the cascode output is almost lossless and the common-mode Rollett K would fall below 1.
-* The stage's two ports of a pair lie 261 um (input) and 236 um (output) apart, so each side reaches
-* the network through half that length of line, carried here as its estimated inductance.
+* current, but the differential mode sees each side's branch to ground. The input's legs give the
+* common mode its conductance below 10 GHz, where the common-mode two-port's reverse transmission
+* through the CB bases is largest. At the output the capacitors are kept small, since the
+* differential mode sees them as capacitance across the balun. The stage's two ports of a pair lie
+* 261 um (input) and 236 um (output) apart, so each side reaches the network through half that
+* length of line, carried here as its estimated inductance.
 .subckt damping_in inp inn gnd
 lfa inp fa 100p                     ; 130 um of 6.3 um TopMetal1
 lfb inn fb 100p
 xcia fa mi cap_cmim w=8.1u l=8.1u   ; 100 fF, tuned out by the input balun
 xcib fb mi cap_cmim w=8.1u l=8.1u
-xrlia fa mi gnd rppd w=0.5u l=1.9u b=0 ; 1 kohm, common-mode load at 1 GHz
-xrlib fb mi gnd rppd w=0.5u l=1.9u b=0
+xrlia fa mi gnd rppd w=1.8u l=0.5u b=0 ; 100 ohm, 1 kohm left the common-mode K at 0.5 near 5 GHz
+xrlib fb mi gnd rppd w=1.8u l=0.5u b=0
 xrim mi gnd gnd rppd w=10u l=0.5u b=0 ; 20 ohm, of the order of the pair's 13 ohm at 60 GHz
 .ends damping_in
 
 .subckt damping_out outp outn gnd
 lfa outp fa 95p                     ; 118 um of 4 um TopMetal2
 lfb outn fb 95p
-xcoa fa mo cap_cmim w=8.1u l=8.1u   ; 100 fF, tuned out by the output balun
-xcob fb mo cap_cmim w=8.1u l=8.1u
+xcoa fa mo cap_cmim w=4u l=4u       ; 25 fF, 27 fF a side behind the line at 28 GHz
+xcob fb mo cap_cmim w=4u l=4u
 xrloa fa mo gnd rppd w=0.5u l=8.1u b=0 ; 4.5 kohm, 2% of the differential load
 xrlob fb mo gnd rppd w=0.5u l=8.1u b=0
-xrom mo mc gnd rppd w=14.5u l=0.5u b=0 ; 14 ohm, near the 100 fF pair's reactance at 60 GHz
+xrom mo mc gnd rppd w=1.2u l=0.5u b=0 ; 150 ohm, of the order of the 25 fF pair at 40 GHz
 xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the midpoint resistor
 .ends damping_out
 

@@ -25,6 +25,12 @@ xdampout outp outn gnd damping_out
 * the drawn cell, because extraction gives none.
 lgcba gcba gcbm 32p                  ; 8 pH of drawn strap and 42 um of return to the centre line
 lgcbb gcbb gcbm 32p
+
+* The differential mode still sees each return's inductance, which the output damping's 100 fF used to
+* cover: without it the differential K fell below 1 near 34 GHz. The resistor across the two returns
+* carries differential current alone.
+xrdm gcba gdm gnd rppd w=35.6u l=0.5u b=0 ; 5 ohm, 10 ohm left K at 1.05 at ff_cold
+ldm gdm gcbb 20p                    ; the resistor's own leads, not coupled to the returns
 xcgcbm gcbm gnd cap_cmim w=25.8u l=25.8u ; 1 pF, 1.5 pF and more leave the bases inductive near 32-36 GHz at ff_cold
 
 * CB BASE FEED

@@ -75,8 +75,8 @@ lfa outp fa 95p                     ; 118 um of 4 um TopMetal2
 lfb outn fb 95p
 xcoa fa mo cap_cmim w=4u l=4u       ; 25 fF, 27 fF a side behind the line at 28 GHz
 xcob fb mo cap_cmim w=4u l=4u
-xrloa fa mo gnd rppd w=0.5u l=8.1u b=0 ; 4.5 kohm, 2% of the differential load
-xrlob fb mo gnd rppd w=0.5u l=8.1u b=0
+xrloa fa mo gnd rppd w=0.5u l=16.2u b=0 ; 9 kohm, about 2% of the differential load
+xrlob fb mo gnd rppd w=0.5u l=16.2u b=0
 xrom mo mc gnd rppd w=1.2u l=0.5u b=0 ; 150 ohm, of the order of the 25 fF pair at 40 GHz
 xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the midpoint resistor
 .ends damping_out
@@ -99,22 +99,20 @@ xcp rfin gnd cap_cmim w=2.1u l=2.1u ; 7 fF trim of the input match
 .ends balun_in
 
 * OUTPUT BALUN
-* Primary split at the centre tap, which carries the stage supply. The drive sweep into an ideal load
-* (records/load_pull.txt) put the best output P1dB at ss_hot where the core's output ports see about
-* 65-100 ohm with +j120-150 ohm: the primary must also tune out the collectors' capacitance and
-* damping_out's capacitors. With Q 12 a more inductive port costs balun efficiency, so this balun
-* presents 115 + j80 ohm at ss_hot and 53 + j79 ohm at ff_hot, at 74% of the port's power reaching
-* 50 ohm. The spread between the slow and fast corners comes from the capacitors' corners.
+* Primary split at the centre tap, which carries the stage supply. It presents the stage's load-pull
+* optimum at ss_hot (about 60 + j135 ohm at the core's ports) with damping_out across the ports, and
+* tunes out the collectors' capacitance with its own inductance. The primary taken whole is 497 pH
+* (2 x 155 pH with 0.6 between its halves) and couples 0.90 to the secondary, each half 0.805. Each
+* winding has Q 12 at 28 GHz as a whole; the 16 pH output buses are lossless in stage_buses.
 .subckt balun_out outp outn rfout gnd ct
-lo1 outp o1 70p                     ; 86 pH with the stage's 16 pH output bus, which is not coupled
-ro1 o1 ct 1.26                      ; Q 12 at 28 GHz, bus included, carries half the collector DC
-lo2 o2 outn 70p
-ro2 ct o2 1.26
-lsec rfout s1 55p
-rsec s1 gnd 0.81                    ; Q 12 at 28 GHz
-k1 lsec lo1 0.85
-k2 lsec lo2 0.85
-k3 lo1 lo2 0.6                      ; between the two halves of the primary, at least 2 k1 k2 - 1
-xco outp outn cap_cmim w=2.1u l=2.1u ; 7 fF trim of the load line
-xcs rfout gnd cap_cmim w=9u l=9u    ; 122 fF, tunes the secondary
+lo1 outp o1 155.3p
+ro1 o1 ct 3.64                      ; Q 12 on the whole primary's 497 pH, carries half the collector DC
+lo2 o2 outn 155.3p
+ro2 ct o2 3.64
+lsec rfout s1 56.6p
+rsec s1 gnd 0.83                    ; Q 12 at 28 GHz
+k1 lsec lo1 0.805
+k2 lsec lo2 0.805
+k3 lo1 lo2 0.6                      ; between the two halves of the primary, above 2 k1 k2 - 1
+xcs rfout gnd cap_cmim w=9.37u l=9.37u ; 132 fF, tunes the secondary
 .ends balun_out

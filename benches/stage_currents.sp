@@ -77,11 +77,11 @@ set x1_network_b_current = "@r.xdut.xcore.xcoils.xcdb.r1[i] - l.xdut.xcore.xcoil
 * damping_in and damping_out are taken at their ports, by KCL on the port nets from the bus and balun
 * currents around them, so that a change inside either network needs no change here. Positive from
 * the port into the network.
-set damping_saves = ( l.xdut.xcore.xbuses.linp#branch l.xdut.xcore.xbuses.linn#branch l.xdut.xbalun_in.ls1#branch l.xdut.xbalun_in.ls2#branch l.xdut.xbalun_out.lo1#branch l.xdut.xbalun_out.lo2#branch @r.xdut.xbalun_out.xco.r1[i] )
+set damping_saves = ( l.xdut.xcore.xbuses.linp#branch l.xdut.xcore.xbuses.linn#branch l.xdut.xbalun_in.ls1#branch l.xdut.xbalun_in.ls2#branch l.xdut.xbalun_out.lo1#branch l.xdut.xbalun_out.lo2#branch )
 set damping_in_a_current = "-l.xdut.xbalun_in.ls1#branch - l.xdut.xcore.xbuses.linp#branch"
 set damping_in_b_current = "l.xdut.xbalun_in.ls2#branch - l.xdut.xcore.xbuses.linn#branch"
-set damping_out_a_current = "l.xdut.xcore.xbuses.loutp#branch - l.xdut.xbalun_out.lo1#branch - @r.xdut.xbalun_out.xco.r1[i]"
-set damping_out_b_current = "l.xdut.xcore.xbuses.loutn#branch + l.xdut.xbalun_out.lo2#branch + @r.xdut.xbalun_out.xco.r1[i]"
+set damping_out_a_current = "l.xdut.xcore.xbuses.loutp#branch - l.xdut.xbalun_out.lo1#branch"
+set damping_out_b_current = "l.xdut.xcore.xbuses.loutn#branch + l.xdut.xbalun_out.lo2#branch"
 
 * STAGE DEVICES
 * The extracted stage numbers its devices and nets anew, so each side's CE and CB devices and CE base

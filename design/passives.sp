@@ -82,12 +82,12 @@ xcmc mc gnd cap_cmim w=52u l=52u    ; 4 pF, blocks the collector DC from the mid
 .ends damping_out
 
 * INPUT BALUN
-* Primary from rfin to ground, secondary split at the centre tap. The 2.2 nH primary steps the
+* Primary from rfin to ground, secondary split at the centre tap. The 1.8 nH primary steps the
 * 50 ohm source up to the high-Q capacitive input of the lower array. The secondary taken whole is
 * 574 pH (2 x 205 pH with 0.4 between its halves) and couples 0.90 to the primary.
 .subckt balun_in rfin gnd inp inn ct
-lp rfin p1 2.2n
-rp p1 gnd 32.3                      ; Q 12 at 28 GHz
+lp rfin p1 1.8n
+rp p1 gnd 26.4                      ; Q 12 at 28 GHz
 ls1 inp s1 205p
 rs1 s1 ct 4.71                      ; Q 12 on the whole secondary's 574 pH, and the 34 pH input bus
 ls2 s2 inn 205p

@@ -84,13 +84,13 @@ xmfoldout vbce fold vcc vcc sg13_hv_pmos w=800u l=1u ng=16 as=272e-12 ad=272e-12
 * MIRROR DIODE
 * Four emitters with the stage's own ballast and density: vbce = Vbe + Ib*RB exactly as in every
 * stage emitter.
-xrb0 base0 vbce gnd rppd w=0.5u l=50u b=0
+xrb0 base0 vbce gnd rppd w=0.5u l=35u b=0
 xqdiode0 vbce base0 gnd gnd npn13G2 Nx=1
-xrb1 base1 vbce gnd rppd w=0.5u l=50u b=0
+xrb1 base1 vbce gnd rppd w=0.5u l=35u b=0
 xqdiode1 vbce base1 gnd gnd npn13G2 Nx=1
-xrb2 base2 vbce gnd rppd w=0.5u l=50u b=0
+xrb2 base2 vbce gnd rppd w=0.5u l=35u b=0
 xqdiode2 vbce base2 gnd gnd npn13G2 Nx=1
-xrb3 base3 vbce gnd rppd w=0.5u l=50u b=0
+xrb3 base3 vbce gnd rppd w=0.5u l=35u b=0
 xqdiode3 vbce base3 gnd gnd npn13G2 Nx=1
 
 * DECOUPLING

@@ -8,7 +8,7 @@ buses given below. Half a is drawn to the left of the centre line and half b is 
 Each half has one CE row of 30 npn13G2 cells at the cell's 6.7 um pitch: a dummy, four groups of
 seven (stage, replica, stage, replica, stage, replica, stage), then a dummy. Every group is symmetric
 about its own centre, so the twelve replica emitters of a half have the same centroid as its sixteen
-stage emitters. Below the row lies one ballast array of 30 rppd, dummies included, all 50 um long and
+stage emitters. Below the row lies one ballast array of 30 rppd, dummies included, all 35 um long and
 all running upward from vbce.
 
 Every RF port of a half is fed at the middle of that half, over the middle of its CE row, and lies on

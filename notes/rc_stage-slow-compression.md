@@ -117,6 +117,31 @@ did not run a shorter ballast. Carrying the measured rise of sigma on to 30u put
 about 15.12 mA, on the limit, so 35u is the shortest we keep. Halving the ballast to 25u, which gave
 0.8 dB on the schematic stage, would need another source of DC degeneration at the fast corners.
 
+### Trim rows with the 35u ballast
+
+`signoff sim signoff/alyribbonamp.toml trim --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` (20
+fixed seeds a corner, as in CI), commit 8c5f5d7. Every one of the 100 samples holds 12.88-15.12 mA:
+
+| corner | nominal code | codes over the seeds | trimmed Iq over the seeds | sigma |
+|---|---|---|---|---|
+| tt | 16 | 13-18 | 13.139-14.484 mA | 0.343 mA |
+| ss_hot | 18 | 16-21 | 13.501-14.458 mA | 0.247 mA |
+| ss_cold | 17 | 15-20 | 13.373-14.416 mA | 0.268 mA |
+| ff_cold | 14 | 12-17 | 13.135-14.368 mA | 0.309 mA |
+| ff_hot | 14 | 11-17 | 13.053-14.527 mA | 0.372 mA |
+
+The nominal codes (from `make records/trim_nominal.txt`) are those of the 50u ballast. Quiescent
+power at tt is 56.94 mW.
+
+### Bias loop and start-up
+
+- `signoff sim signoff/alyribbonamp.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`, run in a
+  copy of commit 8c5f5d7 whose vbce load carries the 35u ballast: phase margin 68.9 deg at tt, 73.5
+  at ss_hot, 70.3 at ss_cold, 63.8 at ff_cold and 68.0 at ff_hot (at least 45).
+- `signoff sim signoff/alyribbonamp.toml startup` with the same corners, commit 8c5f5d7: 14.20 mA
+  at tt, 13.13 mA at ss_hot, 13.56 mA at ss_cold and 14.81 mA at ff_cold after either supply order
+  (10.5-17.5 mA). The ff_hot run had not finished when we stopped.
+
 ### DC at each corner
 
 A short copy of the same testbench (the transient stopped at 0.2 ns, so only the trimmed operating
@@ -150,5 +175,8 @@ largest Vbc at OP1dB there is not measured.
   left 0.38 mA beyond mean + 3 sigma at ss_hot, 0.25 mA at ss_cold and 0.11 mA at ff_hot, against
   ff_cold's 0.07 mA. ff_hot's degeneration falls from 1.35 to 1.24, and with sigma rising as it did
   at ff_cold we expect mean + 3 sigma near 15.05 mA there. That is an estimate, not a run.
-- The drive sweep at ss_cold and at the fast corners, the startup, loop and cosimulation benches,
-  and the ballast record.
+- The drive sweep at ss_cold and at the fast corners, the start-up bench at ff_hot, the
+  cosimulation bench and the ballast record.
+- The bias benches' vbce load (`benches/vbce_load.inc`, used by the loop and DAC-sweep benches)
+  still holds 56 ballasts of l=50u, so the netlist test that ties it to the stage's ballast fails
+  until it follows to l=35u.

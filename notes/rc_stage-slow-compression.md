@@ -139,8 +139,8 @@ power at tt is 56.94 mW.
   copy of commit 8c5f5d7 whose vbce load carries the 35u ballast: phase margin 68.9 deg at tt, 73.5
   at ss_hot, 70.3 at ss_cold, 63.8 at ff_cold and 68.0 at ff_hot (at least 45).
 - `signoff sim signoff/alyribbonamp.toml startup` with the same corners, commit 8c5f5d7: 14.20 mA
-  at tt, 13.13 mA at ss_hot, 13.56 mA at ss_cold and 14.81 mA at ff_cold after either supply order
-  (10.5-17.5 mA). The ff_hot run had not finished when we stopped.
+  at tt, 13.13 mA at ss_hot, 13.56 mA at ss_cold, 14.81 mA at ff_cold and 15.11 mA at ff_hot after
+  either supply order (10.5-17.5 mA).
 
 ### DC at each corner
 
@@ -175,8 +175,8 @@ largest Vbc at OP1dB there is not measured.
   left 0.38 mA beyond mean + 3 sigma at ss_hot, 0.25 mA at ss_cold and 0.11 mA at ff_hot, against
   ff_cold's 0.07 mA. ff_hot's degeneration falls from 1.35 to 1.24, and with sigma rising as it did
   at ff_cold we expect mean + 3 sigma near 15.05 mA there. That is an estimate, not a run.
-- The drive sweep at ss_cold and at the fast corners, the start-up bench at ff_hot, the
-  cosimulation bench and the ballast record.
+- The drive sweep at ss_cold and at the fast corners, the cosimulation bench and the ballast
+  record.
 - The bias benches' vbce load (`benches/vbce_load.inc`, used by the loop and DAC-sweep benches)
   still holds 56 ballasts of l=50u, so the netlist test that ties it to the stage's ballast fails
   until it follows to l=35u.

@@ -192,12 +192,19 @@ FORCE:
 # The drive sweep into an ideal load across the core's output ports, in place of the output balun, at
 # every corner and the fast, hot, low-supply crossing. The grid is every pair of LOAD_PULL_R (ohm) and
 # LOAD_PULL_L (H), for example LOAD_PULL_R=150,250,400 LOAD_PULL_L=2.6e-10,3.0e-10 on the make line.
-LOAD_PULL_CORNERS ?= $(ALL_CORNERS),ff_hot_low
-LOAD_PULL_R ?= 250,400
-LOAD_PULL_L ?= 2.8e-10,3.2e-10
+LOAD_PULL_SLOW ?= ss_hot,ss_cold
+LOAD_PULL_OTHERS ?= tt,ff_cold,ff_hot,ff_hot_low
+LOAD_PULL_R ?= 380
+LOAD_PULL_L ?= 5.6e-10,6.45e-10
 LOAD_PULL_FIGURES := port_r_ohm|port_x_ohm|stage_r_ohm|stage_x_ohm|gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v|upper_vce_at_op1db_v
+LOAD_PULL_GRID = "$(LOAD_PULL_FIGURES)" --at r_load=$(LOAD_PULL_R) --at l_load=$(LOAD_PULL_L)
+# The slow corners and the others run as two commands with their own run folders, so that each
+# can take its own cores (JOBS_SLOW, JOBS_OTHERS) and both can run at once by hand.
 records/load_pull.txt: layout
-	$(RECORD) $@ $(RECORDS_CONFIG) load_pull $(LOAD_PULL_CORNERS) "$(LOAD_PULL_FIGURES)" --at r_load=$(LOAD_PULL_R) --at l_load=$(LOAD_PULL_L) $(JOBS)
+	$(RECORD) records/load_pull_slow.txt $(RECORDS_CONFIG) load_pull $(LOAD_PULL_SLOW) $(LOAD_PULL_GRID) --out build/load_pull_slow $(JOBS_SLOW)
+	$(RECORD) records/load_pull_others.txt $(RECORDS_CONFIG) load_pull $(LOAD_PULL_OTHERS) $(LOAD_PULL_GRID) --out build/load_pull_others $(JOBS_OTHERS)
+	cat records/load_pull_slow.txt records/load_pull_others.txt > $@
+	rm records/load_pull_slow.txt records/load_pull_others.txt
 
 # The output balun alone and with damping_out across its ports: presented impedance and efficiency
 records/balun_out.txt:

@@ -6,6 +6,10 @@ set -uo pipefail
 record=$1 config=$2 bench=$3 corners=$4 figures=$5
 shift 5
 runs="build/signoff/$(basename "$config" .toml).sim.$bench/spec/$bench"
+options=("$@")
+for index in "${!options[@]}"; do
+  [ "${options[$index]}" = --out ] && runs="${options[$((index + 1))]}/spec/$bench"
+done
 
 {
   echo "# made by: make $record, which runs: signoff sim $config $bench --corner $corners $*"

@@ -103,31 +103,41 @@ common-mode K is given in three bands.
   The 25 fF capacitors behind the 95 pH lines are seen as 27.0 fF a side in the differential mode at
   28 GHz (C / (1 - omega^2 L C)); the legs add resistance and no capacitance.
 
-## Result
-No candidate reached a common-mode K of 1 at every corner with at most 30 fF a side at the ports.
-The best is the split return with 3 pF (each side's 23 pH kept), vcb fed through 1 kohm, and
-damping_out at 25 fF with a 150 ohm midpoint, run at every corner with
-`signoff sim signoff/alyribbonamp.toml cm` and `sp` in a copy:
+## Landed damping
+Two further levers closed the band. The input's low band was the one that no output-side network
+could reach: with damping_in's legs at 100 ohm instead of 1 kohm the input pair takes enough
+common-mode conductance below 10 GHz, and the CB feed through 1 kohm adds to it. The landed core
+holds:
 
-| corner | k_cm (GHz) | delta_cm | sp gain_db | sp k_min (GHz) | sp gain_db, capacitors out, nothing else |
+- the two CB decoupling returns joined at one node (32 pH a side, 8 pH of drawn strap and about
+  42 um of return to the centre line), taken to ground by a 1 pF cap_cmim alone;
+- a 1 kohm rppd between vcb and the CB base feeds;
+- damping_in's legs at 100 ohm;
+- damping_out at 25 fF a side with a 150 ohm midpoint and 9 kohm legs.
+
+In the differential mode the joined returns still end at a virtual ground, and without damping_out's
+100 fF the balun port to port K fell to -0.4 to -1.1 near 34-36 GHz (sp bench, five corners, with the
+new output balun). A 5 ohm rppd across the two returns carries differential current alone and lifts
+it to 1.5 or more. Its leads are carried as 20 pH that do not couple to the returns. With 50 pH of
+lead the differential K fell to 0.94 at ff_cold, so the resistor must sit close to the returns.
+
+Figures of the landed design (copy of commit 6363e1e with the 35 um ballasts, rc_stage extracted,
+`signoff sim signoff/alyribbonamp.toml cm` and `sp` at the five corners):
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tt | 0.69 (5) | 0.84 | 10.57 | 0.19 (38) | 9.26 |
-| ss_hot | no figure | | 8.49 | 0.84 (36) | 7.15 |
-| ss_cold | 0.61 (4) | 0.85 | 10.67 | 0.47 (36.5) | 9.31 |
-| ff_cold | 0.67 (6) | 0.85 | 12.47 | -0.06 (39.5) | 11.22 |
-| ff_hot | 0.84 (5.5) | 0.84 | 9.94 | -0.02 (39) | 8.70 |
+| common-mode K, least | 1.53 | 1.70 | 1.47 | 1.38 | 1.68 |
+| differential K port to port, least | 1.97 | 2.73 | 2.33 | 1.52 | 1.65 |
+| S21 at 28 GHz (dB) | 17.16 | 16.17 | 18.32 | 17.82 | 15.33 |
 
-The trim search's operating point failed at ss_hot in the cm run (gmin and source stepping, then the
-transient operating point) and gives no figure. The sp figures are balun port to balun port with
-the output balun still tuned for damping_out's 100 fF: with the capacitors out, and nothing else
-changed, S21 at 28 GHz falls by about 8 dB at ss_hot (15.35 dB landed) and the differential K
-falls below 1 near 36-40 GHz at every corner. Both follow the balun's tuning, so they are for the
-balun's retune, not for the core. The design is left as it is: damping_out's 100 fF stays until a
-base network holds the common-mode low band.
+Common-mode delta runs from 0.82 to 0.84. The core alone in the differential mode (the cm bench's
+dm figures) is -0.79 to -0.96, now near 29 GHz, and the baluns cover it port to port. damping_out adds
+13.5 fF (tt), 14.9 fF (ss_hot) and 12.1 fF (ff_cold) of differential capacitance, about 27-30 fF a
+side, and 7-8 kohm of differential resistance at 28 GHz (`benches/balun_out.sh`, from the port and
+balun impedances of the same run).
 
 ## What was not run
-- No split return was drawn: the candidates are ideal elements in the core, the common node and its
-  capacitor outside the cell, with each side's 23 pH kept. Its layout, the strap that joins gcba and
-  gcbb (about 84 um between their inner ports) and its inductance are not in the figures.
-- No drive run, no crossing corner, no mismatch seed, and no planted fault (there is no new damping
-  in the design to plant one on).
+- The joined return, its capacitor and the differential resistor lie outside the drawn cell, so the
+  layout did not change. The 32 pH and 20 pH are estimates from the lengths above.
+- The output loop record (`make records/cm_loop_out.txt`) was made on commit 600fbe2 and was not run
+  again on the landed core.

@@ -440,3 +440,112 @@ and hand arithmetic. The figures below come from the runs named, on the extracte
      - The lever was removed. The replica keeps 24 emitters.
      - Trim bench at tt in the CI run of d1e3180: pq_total 56.96 mW.
 
+
+Fifth review, output power at every corner
+------------------------------------------
+
+The landed core missed the output P1dB at ss_hot (5.15 dBm) and ss_cold (5.87 dBm). One reviewer,
+given the specification, the revised plan and the landed netlists and records, hunted faults in the
+plan's budgets by reading and hand arithmetic (V1-V8). V9 and V10 come from reading the
+stage-currents and load-pull records, and V11 and the ballast run in V10 from cm and drive runs on
+copies of the landed design. The covering runs are on the extracted stage unless a row names the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - V1
+     - A centre-tapped coil across the output ports is seen by the differential mode with its Q-12
+       loss (about 14% at 1.2 nH), and one large enough to be cheap self-resonates in band.
+     - serious
+     - No coil across the output ports. The common-mode damping moved to the CB bases' shared
+       return, and damping_out keeps only 25 fF a side.
+     - cm at every corner (below, V11); the output balun's AC bench and the load-pull on the
+       result (V9).
+   * - V2
+     - The landed output balun's primary taken whole coupled 0.95 to its secondary, with a
+       differential Q of 15.6, so its 74% would not survive drawing.
+     - serious
+     - Both baluns on the drawable model: the output primary's halves couple 0.805 each (0.90
+       whole) with 0.6 between them, the input secondary's halves 0.75 each (0.90 whole), and every
+       winding has Q 12 on its whole differential inductance. The landed balun on that model passed
+       66% (AC runs of the passives alone, five corners).
+     - ``make records/balun_out.txt``: AC runs at the five corners: 71.2% at ss_hot and ss_cold and
+       69.5-70.4% at the others, with 59.5 + j137 ohm presented at ss_hot with damping_out across
+       the ports, 2.7 points below the two-coil bound there (74.3%). The input balun's S11 is in V7.
+   * - V3
+     - An inductance across x1 sized at tt leaves ss_hot's CB/CE ratio at 1.22-1.32.
+     - serious
+     - No inductance across x1 was resized; the x1 network and its 220 pH stay.
+     - Stage-currents record at all five corners: small-signal CB/CE ratio 0.94 (ff_cold) to 1.15
+       (ss_hot) at four corners; ff_hot's run stopped on a time step near its last drive point and
+       gave no table.
+   * - V4
+     - A centre-tapped coil across x1 needs about 130 um of lead a side.
+     - serious
+     - No replacement was drawn, so the x1 network stays.
+     - None run.
+   * - V5
+     - ss_cold has less CB headroom than ss_hot (x2 0.738 V against 0.694 V, the CE's base-collector
+       junction 0.154 V forward at DC).
+     - serious
+     - The load was checked at ss_cold as well as ss_hot. The x2 window gives way to the CE's
+       largest Vbc at OP1dB and the lower Vce peak at most 1.4 V. The CB feed's 1 kohm lowers x2 by
+       about 28 mV at every corner.
+     - Stage-currents record: the CE's largest Vbc at OP1dB is 0.45 V (ss_hot) to 0.52 V (ss_cold,
+       ff_cold), and x2 sits at 0.631-0.805 V at DC. No bound on x2 was set from them, so the x2
+       item stays open in ``signoff/pending``.
+   * - V6
+     - The x1 tank's own loss at ss_hot's OP1dB is about 0.1 dB, not 0.4-0.8 dB.
+     - minor
+     - Not counted in the chain.
+     - None needed.
+   * - V7
+     - A change at the inputs or x1 without retuning balun_in can lose the S11 stretch row.
+     - minor
+     - damping_in's legs fell to 100 ohm, and balun_in's primary went from 2.2 nH to 1.8 nH.
+     - sp at every corner: -12.1 dB (ff_hot) to -23.3 dB (ss_cold) on a copy of commit 6363e1e; -8.9
+       to -9.6 dB at the fast corners before the primary changed.
+   * - V8
+     - A 10 ohm tap changes the 2f0 common-mode load at x1.
+     - minor
+     - No tap was added at x1.
+     - The stage-currents record prints the 2f0 current into each damping network.
+   * - V9
+     - damping_out's 100 fF behind 95 pH is seen as about 142 fF a side, so the balun had to present
+       about 8 + j52 ohm, where a two-coil transformer passes at most 50-55%.
+     - serious
+     - damping_out at 25 fF a side (about 27-30 fF a side at 28 GHz, 12-15 fF differential) with
+       9 kohm legs; the output balun presents the ss_hot optimum.
+     - ``make records/load_pull.txt``: 8.12 dBm (ss_hot) and 8.40 dBm (ss_cold) into 58 + j135 ohm
+       at the core's ports. The balun presents 59.5 + j137 ohm there at 71.2%, and the
+       stage-currents record gives 6.39 dBm (ss_hot) and 6.65 dBm (ss_cold) at 50 ohm.
+   * - V10
+     - The slow corners compress early, with the stage current up only 4.7% by OP1dB at ss_hot.
+     - serious
+     - Measured: beta at the corner (293 at ss_hot against 741 at tt) makes the same ballast drop
+       42.5 mV against 15.4 mV, and the ballast takes back about 3/4 of the class-AB rise. vbce
+       moves by under 1 mV. Every stage, replica and mirror-diode ballast went from 50 um to 35 um (about
+       26 to 18 kohm), the shortest that holds ff_cold's 200-seed window.
+     - Drive on copies, extracted: +0.50 dB at tt and +0.35 dB at ss_hot. Trim at ff_cold, 200
+       seeds, schematic: mean +- 3 sigma 12.93-15.10 mA. The 200-seed record at the other three
+       corners was not re-run. The stage-currents record on the final design: the stage current
+       rises 4.6% by OP1dB at ss_hot and 5.5% at ss_cold, 12.2% at tt.
+   * - V11
+     - Without damping_out's capacitors the output pair is active in the common mode (K -1.04 to
+       -1.24 at 25.5-28 GHz).
+     - serious
+     - ``notes/rc_stage-output-cm-loop.md`` names the loop: the CB collectors are negative through
+       Cbc while the base return is inductive against a capacitive emitter source. The two CB
+       returns now meet at one node taken to ground through 1 pF, vcb feeds the bases through
+       1 kohm, damping_in's legs are 100 ohm, and a 5 ohm resistor across the two returns damps the
+       differential mode that damping_out's capacitors used to cover.
+     - cm at every corner: 1.38 (ff_cold) to 1.70 (ss_hot), differential K port to port 1.52 or more
+       (copy of commit 6363e1e). ``make records/cm_loop_out.txt`` (ff_cold and ss_hot, on
+       600fbe2). Planted fault cb_return_open (the shared node's capacitor left open) fails k_cm.

@@ -16,7 +16,7 @@ the design, its ports, the trim and every figure.
         |          |------|           CB: 10 x Nx1 a half   |------|           |
         +----------+ inn  |  replica: 12 x Nx1 a half (rep) | outn +-----------+
                           +--+------+---x1a x1b x2a x2b--+--+
-                             | vbce |   ribbon_coils     | vcb    (gcba, gcbb: 23 pH to ground)
+                             | vbce |   ribbon_coils     | vcb    (gcba, gcbb: joined, 1 pF to gnd)
           +----------+       |      |   (crossed, k)     |   +---------+
      +--->| bias_dac |-------+      rep                  +---| cb_bias |
      |    +----------+       vbce   |                        +---------+

@@ -17,7 +17,7 @@ power-up.
         |          |------|           CB: 10 x Nx1 a half   |------|           |
         +----------+ inn  |  replica: 12 x Nx1 a half (rep) | outn +-----------+
                           +--+------+---x1a x1b x2a x2b--+--+
-                             | vbce |   ribbon_coils     | vcb    (gcba, gcbb: 23 pH to ground)
+                             | vbce |   ribbon_coils     | vcb    (gcba, gcbb: joined, 1 pF to gnd)
           +----------+       |      |   (crossed, k)     |   +---------+
      +--->| bias_dac |-------+      rep                  +---| cb_bias |
      |    +----------+       vbce   |                        +---------+
@@ -74,26 +74,37 @@ at ff_hot the coupled coils give the most (0.66 deg against 0.08 to 0.37 deg).
 
 ## Output power
 
-The stage is current-limited at its 14 mA, so the output P1dB needs the CE and CB devices to reach
-their limits together, the class-AB rise of the stage current, and a load that the output balun
-presents with little loss. The stage-currents record (`make records/stage_currents.txt`, drive bench
-with every device's current saved, extracted stage) gives, per drive point:
+The stage is current-limited at its 14 mA and, at the slow corners, voltage-limited at vcc 1.9 V,
+so the output P1dB at 50 ohm is what the stage gives into its best load, less what the output
+network loses. Three things were changed to close the slow corners:
 
-| figure | tt | ss_hot |
-|---|---|---|
-| CB/CE fundamental ratio, small signal to 3 dB past P1dB | 1.053 to 1.071 | 1.153 to 1.159 |
-| stage current, small signal and at the 1 dB point | 14.24 and 16.34 mA (+14.7%) | 13.97 and 14.89 mA (+4.7%) |
-| load at the core's output ports | 78.9 + j90.5 ohm | 118.2 + j84.2 ohm |
-| load at the CB collectors' current | 161.3 + j53.8 ohm | 171.8 - j20.9 ohm |
-| collector power reaching 50 ohm | 74.0% | 74.4% |
+- The output pair's common-mode damping now sits at its source. The two CB decoupling returns meet
+  at one node that reaches ground through 1 pF, so the bases stay capacitive in the common mode,
+  and damping_out keeps only 25 fF a side (about 27-30 fF a side at 28 GHz). The balun can then
+  present the stage's optimum.
+- Both baluns are on a model that can be drawn: any winding taken whole couples at most 0.9 to
+  another, and every winding has Q 12 at 28 GHz on its whole (differential) inductance.
+- The CE ballasts are 35 um (about 18 kohm). At ss_hot beta is near 290, and the rectified base
+  current through the ballast held the stage current, so the fundamental compressed early.
 
-The load-pull record (`make records/load_pull.txt`) drives the core into an ideal resistor and
-inductor across its output ports at ss_hot, ff_hot and the fast, 85 C, vcc 1.9 V crossing. At ss_hot
-the stage gives its most when the ports see about +j120 to +j150 ohm, which tunes out the
-collectors' and the port damping's capacitance. A balun with a Q of 12 that presents so much
-reactance passes only about 69% of the power, so the output balun was tuned for the balance of
-corners: 115 + j80 ohm at ss_hot and 53 + j79 ohm at ff_hot with 74% efficiency. The capacitors'
-corners halve the port's resistance from the slow corners to the fast ones.
+The loss chain at the slow corners, on the extracted stage:
+
+| figure | ss_hot | ss_cold | record |
+|---|---|---|---|
+| OP1dB into a lossless load at the core's output ports, 58 + j135 ohm | 8.12 dBm | 8.40 dBm | `make records/load_pull.txt` |
+| load that the output balun presents there, with damping_out | 59.5 + j137 ohm | 59.5 + j137 ohm | `make records/balun_out.txt` |
+| two-coil bound at that load with the ports' capacitance as built | 74.3% | 74.3% | `alyribbonamp.balun` |
+| balun efficiency, ports to 50 ohm (AC, small signal) | 71.2% | 71.2% | `make records/balun_out.txt` |
+| collector power reaching 50 ohm under drive (p_50/p_col) | 71.3% | 71.2% | `make records/stage_currents.txt` |
+| OP1dB at 50 ohm | 6.39 dBm | 6.65 dBm | `make records/stage_currents.txt` |
+| stage current rise by OP1dB | +4.6% | +5.5% | `make records/stage_currents.txt` |
+| CB/CE fundamental ratio, small signal | 1.15 | 1.13 | `make records/stage_currents.txt` |
+
+The less inductive load of the load-pull (42 + j117 ohm) gave 8.11 dBm at ss_cold, and at ss_hot
+its run stopped on a time step. The balun's efficiency sits 2.7 points below the bound, most of it
+in damping_out's 9 kohm legs and the capacitors' series resistance. The records were made on the
+final design with the drive sweep of the drive bench, and the electrical table below gives the CI
+run's own figures.
 
 ## Breakdown and the cascode bias
 
@@ -101,15 +112,18 @@ The upper (common-base) devices' collectors swing around vccpa and reach 2.85 to
 drive sweep at the five corners (collector_peak_v of the drive bench on the extracted stage, CI run
 of d1e3180), so their Vce reaches about 2.5 V, above the npn13G2's 1.6 V BVceo. BVceo is the limit of a device whose base is open, where the avalanche current at the collector
 junction flows into the base and is multiplied by the current gain. The upper devices' bases are
-held at a low impedance instead. cb_bias sets vcb from a divider of a few hundred ohms with 2.4 pF of
-cap_cmim, each half's bases are fed from it through 230 ohm, and in rc_stage each half's bases have
-eight 385 fF cap_cmim returned on their own port (gcba, gcbb), a few ohms at 28 GHz with the return's
-inductance. The avalanche current then leaves through the base, and the collector can swing
+held at a low impedance instead at RF. cb_bias sets vcb from a divider of a few hundred ohms with
+2.4 pF of cap_cmim, and the bases are fed from it through 1 kohm and then 230 ohm a half. In rc_stage
+each half's bases have eight 385 fF cap_cmim on their own return (gcba, gcbb). The two returns meet
+at one node, so the differential mode sees each return to a virtual ground (a few ohms at 28 GHz),
+and the common mode sees the node's 1 pF. At DC the bases now see about 1.2 kohm, above the plan's
+400 ohm budget for the CB base feed, and that item stays open in `signoff/pending`. The avalanche current then leaves through the base, and the collector can swing
 toward the collector-base breakdown.
 
-The lower (common-emitter) devices' bases are fed through 26 kohm ballasts, a high impedance at DC,
-so BVceo applies to them. The cascode node x2 sits between 0.69 and 0.81 V over the corners
-(`records/bias_point.txt`, schematic netlists), because cb_bias tracks the stage's Vbe, and the
+The lower (common-emitter) devices' bases are fed through 18 kohm ballasts, a high impedance at DC,
+so BVceo applies to them. The cascode node x2 sits between 0.63 V (ss_hot) and 0.81 V (ff_cold) over
+the corners (`records/stage_currents.txt`, the final design), because cb_bias tracks the stage's Vbe
+and the 1 kohm feed drops the CB base current, and the
 interstage swing is kept small (omega L_dm I_peak near 0.16 V). The lower devices' Vce then stays below 1.5 V peak over the
 whole drive sweep at every corner (the row vce_lower_peak below, 1.31 V at worst, ff_cold).
 

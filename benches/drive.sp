@@ -40,12 +40,13 @@ let offsets[7] = 3
 * TIMING
 * Each point settles 8 ns (the base feed and the emitters' thermal constants are a few ns), then 30
 * whole cycles are measured. With 8 ns the stage current drifted by less than 0.01% over the measured
-* cycles at ss_hot, ff_hot and at fast, 85 C and vcc 1.9 V. The amplitude moves over 50 ps at each step.
+* cycles at ss_hot, ff_hot and at fast, 85 C and vcc 1.9 V. The amplitude moves over 200 ps at each step:
+* over 50 ps the transient stopped on a time step at the start of the last point at ff_hot.
 let freq = 28e9
 let period = 1/freq
 let tsettle = 8n
 let tpoint = tsettle + 30*period
-let tramp = 50p
+let tramp = 200p
 let tmax = period/64
 
 echo "# point pin_dbm vsource_v start_s stop_s" > drive_points

@@ -74,7 +74,7 @@ let freq = 28e9
 let period = 1/freq
 let tsettle = 8n
 let tpoint = tsettle + 30*period
-let tramp = 50p
+let tramp = 200p
 let tmax = period/64
 
 echo "# point pin_dbm vsource_v start_s stop_s" > drive_points

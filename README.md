@@ -88,9 +88,8 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a
 replica ballast drawn short) is caught by LVS. Every item not met stands in `signoff/pending` with
-its reason, so the run ends in `SIGNOFF OPEN`. On the extracted stage the output P1dB is met at tt
-and at the fast corners and missed at the slow ones (row op1db), after the attempts kept in
-`notes/rc_stage-extracted-retune.md`. The long runs behind the design review
+its reason, so the run ends in `SIGNOFF OPEN`. On the extracted stage the output P1dB is met at every
+corner, after the attempts kept in `notes/rc_stage-extracted-retune.md`. The long runs behind the design review
 (`doc/design_review.rst`) are kept in `records/`, each naming the make target that made it. The
 plots in `doc/` are made by `make plots` from the same runs as the table.
 

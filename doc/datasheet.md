@@ -237,19 +237,21 @@ gain row on the extracted stage), which ends in SIGNOFF PASS.
 
 ## What is not met
 
-- The output P1dB at every corner (row op1db, at least 6 dBm) is missed at ss_hot (5.15 dBm) and
-  ss_cold (5.87 dBm) on the extracted stage. It is met at tt (op1db_tt, 6.34 dBm) and at the fast
-  corners, and the peak PAE is met everywhere. Three attempts on the measured mechanism are in
-  `notes/rc_stage-extracted-retune.md`. At ss_hot the stage gives at most about 7.7 dBm into a
-  lossless load at its ports, and only at a port reactance that a Q-12 balun presents at about 69%
-  efficiency.
-- The planted fault crossing_swapped (the ribbon coils' x2 ports swapped) is no longer caught: with
-  the x1 tuning inductor no row moves past its limit with it.
-- The stretch row imd3 (-30 dBc) is met at every corner but ss_hot (-28.5 dBc). At 0 dBm a tone the
-  two-tone envelope peaks 6 dB above each tone, past ss_hot's output P1dB, so it follows the open
-  op1db row there.
-- Two budgets of the plan stay listed in `signoff/pending`: the x2 window of 0.75 +- 0.05 V
-  (0.694 to 0.812 V) and the Iq budget with a 0.5 K warmer stage added to the seed runs.
+Every binding row is met in the CI run named above. `signoff/pending` lists what stays open:
+
+- The planted fault crossing_swapped (the ribbon coils' x2 ports swapped) is not caught: no row of
+  the sp or cm bench moves past its limit with it.
+- The stretch row imd3 (-30 dBc) is given in the table. It follows the output P1dB at each corner.
+- The plan's x2 window gives way to the CE's largest Vbc at OP1dB and the lower Vce peak, but no
+  bound on x2 has been set from them. x2 now sits at 0.63 V (ss_hot) to 0.81 V (ff_cold).
+- The CB bases' DC feed is about 1.2 kohm, above the plan's 400 ohm budget, since the 1 kohm holds
+  the common-mode K below 10 GHz. The collector's breakdown with that base resistance was not
+  simulated.
+- At the chosen load the CB's least Vce at OP1dB is 0.09-0.13 V at the fast corners, below its knee
+  (`records/load_pull.txt`), where the plan holds it above.
+- The Iq budget with a 0.5 K warmer stage added to the seed runs, and the 200-seed trim record,
+  which was re-run with the 35 um ballasts at ff_cold alone.
+- The ribbon-coupling and drive-crossing records were not re-run on the final design.
 
 ## Curves
 

@@ -199,7 +199,8 @@ other three corners passed the bench's 30 minutes with nine other ngspice runs o
 and gave no figure.
 
 The stage-currents record on the final design (`make records/stage_currents.txt`, which runs the
-drive sweep with the currents saved, commit 26d5ef3) gives:
+drive sweep with the currents saved, commit 26d5ef3, ff_hot again on commit 0752419 with the
+amplitude stepped over 200 ps) gives:
 
 | corner | OP1dB (dBm) | stage current rise by OP1dB | CB/CE ratio, small signal | p_50/p_col | CE's largest Vbc at OP1dB (V) |
 |---|---|---|---|---|---|
@@ -207,7 +208,7 @@ drive sweep with the currents saved, commit 26d5ef3) gives:
 | ss_hot | 6.39 | +4.6% | 1.15 | 0.713 | 0.45 |
 | ss_cold | 6.65 | +5.5% | 1.13 | 0.712 | 0.52 |
 | ff_cold | 7.88 | +32.5% | 0.94 | 0.696 | 0.52 |
-| ff_hot | FF_HOT_OP1DB | FF_HOT_RISE | FF_HOT_RATIO | FF_HOT_EFF | FF_HOT_VBC |
+| ff_hot | 8.10 | +30.1% | 0.94 | 0.696 | 0.50 |
 
 The load-pull record on the same core (`make records/load_pull.txt`) gives at ss_hot 8.12 dBm into
 a lossless load at 58 + j135 ohm at the core's ports, and at ss_cold 8.11 dBm at 42 + j117 ohm.

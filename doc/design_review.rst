@@ -483,9 +483,9 @@ schematic.
      - An inductance across x1 sized at tt leaves ss_hot's CB/CE ratio at 1.22-1.32.
      - serious
      - No inductance across x1 was resized; the x1 network and its 220 pH stay.
-     - Stage-currents record at all five corners: small-signal CB/CE ratio 0.94 (ff_cold) to 1.15
-       (ss_hot) at four corners; ff_hot's run stopped on a time step near its last drive point and
-       gave no table.
+     - Stage-currents record at all five corners: small-signal CB/CE ratio 0.94 (ff_cold,
+       ff_hot) to 1.15 (ss_hot). ff_hot was run again with the 200 ps amplitude step, after the
+       50 ps step stopped its first run on a time step.
    * - V4
      - A centre-tapped coil across x1 needs about 130 um of lead a side.
      - serious

@@ -14,11 +14,11 @@ from alyribbonamp.measure import MeasurementError  # noqa: E402
 FREQ = 28e9
 
 # SWEEP PLAN
-# Offsets from an input P1dB estimated from the AC gain toward an output P1dB of 4 dBm, below the
-# 5.1 to 6.4 dBm that the drive bench gives, so the top point lies well into compression and the
+# Offsets from an input P1dB estimated from the AC gain toward an output P1dB of 6 dBm, below the
+# 6.4 to 8.1 dBm that the drive bench gives, so the top point lies well into compression and the
 # two-tone test's input envelope, which peaks 6 dB above each tone, stays inside the sweep (printed as
 # two_tone_headroom_db, 2.4 dB at tt).
-OP1DB_GUESS_DBM = 4.0
+OP1DB_GUESS_DBM = 6.0
 OFFSETS_DB = (-20.0, -9.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0)
 
 # TIMING

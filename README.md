@@ -55,35 +55,35 @@ of the bias blocks for the DC rows, the AM-AM/AM-PM model (fitted per corner to 
 stage) for model_gain and imd3, the RTL in Icarus for sar_logic and the routed logic for the flow
 rows. `doc/datasheet.md` carries the same table with the design around it.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit d1e3180 -->
-Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit d1e3180.
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit 0752419 -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 0752419.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| gain_28g_tt | ≥ 6 | dB | 17.47 |  |  |  |  | met | rc_stage extracted, others schematic |
-| op1db_tt | ≥ 6 | dBm | 6.339 |  |  |  |  | met | rc_stage extracted, others schematic |
-| gain_28g | ≥ 6 | dB | 17.47 | 15.35 | 17.57 | 18.17 | 15.65 | met | rc_stage extracted, others schematic |
-| op1db | ≥ 6 | dBm | 6.339 | 5.146 | 5.867 | 6.071 | 6.35 | missed | rc_stage extracted, others schematic |
-| pae_peak | ≥ 15 | % | 23.05 | 22.53 | 23 | 19.68 | 19.86 | met | rc_stage extracted, others schematic |
-| ampm | ≤ 3 | deg | 0.05375 | 0.4233 | 0.06234 | 0.04973 | 0.6643 | met | rc_stage extracted, others schematic |
-| vce_lower_peak | ≤ 1.5 | V | 1.157 | 1.052 | 1.092 | 1.309 | 1.292 | met | rc_stage extracted, others schematic |
-| k_dm | ≥ 1 |  | 5.605 | 7.394 | 6.459 | 4.07 | 4.865 | met | rc_stage extracted, others schematic |
-| delta_dm | ≤ 1 |  | 0.9154 | 0.9061 | 0.9141 | 0.9239 | 0.9164 | met | rc_stage extracted, others schematic |
-| k_cm | ≥ 1 |  | 1.72 | 2.056 | 1.69 | 1.48 | 1.807 | met | rc_stage extracted, others schematic |
-| delta_cm | ≤ 1 |  | 0.8454 | 0.8401 | 0.8518 | 0.841 | 0.8384 | met | rc_stage extracted, others schematic |
-| iq_trim | ≥ 12.88 and ≤ 15.12 | mA | 13.21 to 14.47 (20) | 13.6 to 14.48 (20) | 13.47 to 14.44 (20) | 13.17 to 14.37 (20) | 13.1 to 14.51 (20) | met | rc_stage extracted, others schematic |
-| iq_pretrim | reported | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | reported | rc_stage extracted, others schematic |
-| pq_total | ≤ 60 | mW | 56.96 |  |  |  |  | met | rc_stage extracted, others schematic |
+| gain_28g_tt | ≥ 6 | dB | 17.16 |  |  |  |  | met | rc_stage extracted, others schematic |
+| op1db_tt | ≥ 6 | dBm | 7.268 |  |  |  |  | met | rc_stage extracted, others schematic |
+| gain_28g | ≥ 6 | dB | 17.16 | 16.17 | 18.32 | 17.82 | 15.33 | met | rc_stage extracted, others schematic |
+| op1db | ≥ 6 | dBm | 7.268 | 6.39 | 6.652 | 7.877 | 8.095 | met | rc_stage extracted, others schematic |
+| pae_peak | ≥ 15 | % | 21.57 | 22.6 | 23.99 | 19.08 | 18.51 | met | rc_stage extracted, others schematic |
+| ampm | ≤ 3 | deg | 0.8215 | 1.724 | 0.9921 | 0.5094 | 1.439 | met | rc_stage extracted, others schematic |
+| vce_lower_peak | ≤ 1.5 | V | 0.9428 | 0.8129 | 0.8674 | 1.046 | 1.029 | met | rc_stage extracted, others schematic |
+| k_dm | ≥ 1 |  | 1.969 | 2.734 | 2.334 | 1.524 | 1.655 | met | rc_stage extracted, others schematic |
+| delta_dm | ≤ 1 |  | 0.7789 | 0.7753 | 0.7826 | 0.7811 | 0.7743 | met | rc_stage extracted, others schematic |
+| k_cm | ≥ 1 |  | 1.535 | 1.702 | 1.468 | 1.38 | 1.676 | met | rc_stage extracted, others schematic |
+| delta_cm | ≤ 1 |  | 0.841 | 0.8211 | 0.8438 | 0.8435 | 0.8346 | met | rc_stage extracted, others schematic |
+| iq_trim | ≥ 12.88 and ≤ 15.12 | mA | 13.46 to 14.39 (20) | 13.22 to 14.44 (20) | 13.41 to 14.57 (20) | 13.2 to 14.5 (20) | 13.23 to 14.43 (20) | met | rc_stage extracted, others schematic |
+| iq_pretrim | reported | mA | 14.18 | 13.1 | 13.53 | 14.8 | 15.09 | reported | rc_stage extracted, others schematic |
+| pq_total | ≤ 60 | mW | 56.89 |  |  |  |  | met | rc_stage extracted, others schematic |
 | bias_loop_pm | ≥ 45 | deg | 68.94 | 73.54 | 70.29 | 63.83 | 67.96 | met | bias_dac schematic |
-| startup_iq | ≥ 10.5 and ≤ 17.5 | mA | 14.21 | 13.14 | 13.57 | 14.82 | 15.11 | met | rc_stage extracted, others schematic |
-| model_gain | ≤ 0.5 | dB | 0.01312 | 0.03055 | 0.03911 | 0.03426 | 0.04421 | met | model fitted to the extracted stage |
+| startup_iq | ≥ 10.5 and ≤ 17.5 | mA | 14.18 | 13.1 | 13.53 | 14.8 | 15.09 | met | rc_stage extracted, others schematic |
+| model_gain | ≤ 0.5 | dB | not run | not run | not run | not run | not run | not run | model fitted to the extracted stage |
 | sar_logic | ≤ 0 |  | 0 |  |  |  |  | met | RTL in Icarus |
 | flow_setup | ≥ 0 | ns | 78.61 |  |  |  |  | met | routed logic |
 | flow_hold | ≥ 0 | ns | 0.1359 |  |  |  |  | met | routed logic |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | routed logic |
-| sar_cosim | ≥ 12.88 and ≤ 15.12 | mA | 14.21 | 13.96 | 14 | 13.89 | 14.17 | met | rc_stage extracted, others schematic |
-| imd3 | ≤ -30 (stretch) | dBc | -31.76 | -28.47 | -30.44 | -30.81 | -31.11 | stretch, missed | model fitted to the extracted stage |
-| s11 | ≤ -10 (stretch) | dB | -20.88 | -24.14 | -27.79 | -12.12 | -12.51 | stretch, met | rc_stage extracted, others schematic |
+| sar_cosim | ≥ 12.88 and ≤ 15.12 | mA | 14.18 | 13.91 | 13.95 | 13.87 | 14.15 | met | rc_stage extracted, others schematic |
+| imd3 | ≤ -30 (stretch) | dBc | not run | not run | not run | not run | not run | not run | model fitted to the extracted stage |
+| s11 | ≤ -10 (stretch) | dB | -17.01 | -19.16 | -23.3 | -12.5 | -12.08 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a

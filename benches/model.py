@@ -17,7 +17,7 @@ FREQ = 28e9
 # Offsets from an input P1dB estimated from the AC gain toward an output P1dB of 6 dBm, below the
 # 6.4 to 8.1 dBm that the drive bench gives, so the top point lies well into compression and the
 # two-tone test's input envelope, which peaks 6 dB above each tone, stays inside the sweep (printed as
-# two_tone_headroom_db, 2.4 dB at tt).
+# two_tone_headroom_db).
 OP1DB_GUESS_DBM = 6.0
 OFFSETS_DB = (-20.0, -9.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0)
 

@@ -240,7 +240,7 @@ gain row on the extracted stage), which ends in SIGNOFF PASS.
 In the CI run named above every binding row is met except model_gain, and the stretch row imd3 has
 no figure. Both come from the model bench, whose drive sweep at ff_hot no longer reached 1 dB of
 compression once OP1dB rose to 8.1 dBm, so the bench stopped and printed nothing at ff_hot. Its sweep
-now aims at an output P1dB of 6 dBm instead of 4 dBm (MODELRUN). `signoff/pending` lists what stays
+now aims at an output P1dB of 6 dBm instead of 4 dBm, and `signoff sim signoff/alyribbonamp.toml model` at the five corners on that commit gives model_gain 0.03-0.08 dB and imd3 -28.2 dBc (ss_hot) to -30.6 dBc, outside CI. `signoff/pending` lists what stays
 open:
 
 - The planted fault crossing_swapped (the ribbon coils' x2 ports swapped) is not caught: no row of

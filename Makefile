@@ -82,6 +82,7 @@ RECORD_FILES := records/dac_sweep.txt records/cmp_trip.txt records/bias_point.tx
 	records/trim_warm_stage.txt records/drive_crossing.txt records/bus_inductance.txt \
 	records/ribbon_coupling.txt records/cosim_cases.txt records/search_match.txt \
 	records/cmp_settle.txt records/cmp_settle_seeds.txt records/cm_loop.txt records/cm_loop_out.txt records/cm_candidates.txt records/load_pull.txt records/balun_out.txt \
+	records/x2_headroom.txt records/cb_avalanche.txt \
 	$(CROSSING_BENCHES:%=records/crossings_%.txt)
 
 FIGURES_dac_sweep := monotonic|dnl_max_lsb|step_min_lsb|sat_margin_min|fold_sat_margin_min|idac_c(00|16|31)|istage_c(00|16|31)_ma|vbce_c(00|16|31)|pvcc_c16_mw
@@ -151,6 +152,16 @@ records/trim_warm_stage.txt:
 # The stage's bus inductances as estimated, halved and doubled, at ff_hot
 records/bus_inductance.txt: layout
 	benches/bus_scale.sh $@ $(JOBS)
+
+# One CB device's base current against Vcb, DC, emitter current forced, at every corner
+records/cb_avalanche.txt:
+	$(RECORD) $@ $(RECORDS_CONFIG) cb_avalanche $(ALL_CORNERS) "ib_.*" --schematic $(JOBS)
+
+# x2 moved down by a DC source in the CB base feed, where the CE's base-collector junction opens
+# further, at the four outer corners; eight runs at once, one core each. The design itself (no
+# shift) is the stage-currents record at the same corners
+records/x2_headroom.txt: layout
+	benches/x2_headroom.sh $@ ss_hot,ss_cold,ff_cold,ff_hot -0.2 -0.1
 
 # The technique: the ribbon coils as designed against the same coils uncoupled, at tt and ff_hot
 records/ribbon_coupling.txt: layout

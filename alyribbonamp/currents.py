@@ -167,6 +167,12 @@ def side_point(record, side):
     result["vbce_dc"] = measure.mean(time, record["vbce"], FREQ)
     result["ballast_drop"] = result["vbce_dc"] - result["ce_base_dc"]
     result["ce_vbc_largest"] = -measure.least(time, record[x1] - record[f"ce_base_top_{side}"], FREQ)
+
+    # CB bias under drive: the DC base current, emitter less collector, falls where avalanche in the
+    # collector junction feeds the base; the largest Vce is what that junction stands
+    result["cb_base_dc"] = (measure.mean(time, record[f"cb_emitter_{side}"], FREQ)
+                            - measure.mean(time, record[f"cb_{side}"], FREQ))
+    result["cb_vce_largest"] = -measure.least(time, record[x2] - record[out], FREQ)
     for name in ("damping_in", "damping_out"):
         result[f"{name}_2f0"] = _peak(time, record[f"{name}_{side}"], 2)
     return result
@@ -242,6 +248,7 @@ BIAS_COLUMNS = (
     ("ce_base_dc", "base V", 1), ("vbce_dc", "vbce V", 1), ("ballast_drop", "ballast mV", 1e3),
     ("ce_vbc_largest", "vbc max V", 1), ("x1_network_2f0", "x1net 2f0", 1e3),
     ("damping_in_2f0", "d_in 2f0", 1e3), ("damping_out_2f0", "d_out 2f0", 1e3),
+    ("cb_base_dc", "cb ib uA", 1e6), ("cb_vce_largest", "vce_cb max", 1),
 )
 
 
@@ -276,7 +283,9 @@ def table(title, counts, results, summary):
         "Per side, the CE bias over the same cycles and the 2f0 currents into the damping networks, in mA."
         " base: mean DC voltage of the side's CE bases. vbce: DC voltage of the ballasts' common end."
         " ballast: vbce less base. vbc max: the largest base-collector voltage of any of the side's CE devices."
-        " x1net, d_in, d_out: into the x1 network at x1, into damping_in and damping_out at their ports.",
+        " x1net, d_in, d_out: into the x1 network at x1, into damping_in and damping_out at their ports."
+        " cb ib: the side's CB base DC current (emitter less collector), in uA. vce_cb max: the CB's largest"
+        " collector-emitter voltage, in V.",
         "",
     ]
     lines += _side_rows(results, BIAS_COLUMNS)
@@ -333,6 +342,13 @@ def record(folder, supplies, title):
     post._print("vbce_nearest_v", np.mean([s["vbce_dc"] for s in nearest["sides"].values()]))
     post._print("ce_vbc_nearest_v", max(s["ce_vbc_largest"] for s in nearest["sides"].values()))
     post._print("ce_vbc_at_op1db_v", summary["ce_vbc_op1db"])
+    # The CB's base current and largest Vce both sides together, at small signal, at the point
+    # nearest OP1dB and at the hardest drive
+    last = max((stage for _, stage in results), key=lambda stage: stage["number"])
+    for label, stage in (("ss", small), ("nearest", nearest), ("last", last)):
+        sides = stage["sides"].values()
+        post._print(f"cb_ib_{label}_ua", 1e6 * sum(s["cb_base_dc"] for s in sides))
+        post._print(f"cb_vce_max_{label}_v", max(s["cb_vce_largest"] for s in sides))
 
 
 def _title():

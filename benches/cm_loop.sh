@@ -11,11 +11,7 @@ mkdir -p "$work"
 network='^(xcda|xcdb|xrdamp) '
 
 # COPIES
-copy_project() {
-  mkdir -p "$1/build"
-  git ls-files -z | xargs -0 cp --parents -t "$1"
-  cp build/rc_stage.gds "$1/build/"
-}
+source benches/copies.sh
 variants="designed"
 copy_project "$work/designed"
 if grep -qE "$network" design/passives.sp; then
@@ -27,10 +23,7 @@ fi
 # RUNS
 # The copies run at once, one core each.
 for variant in $variants; do
-  (cd "$work/$variant" && {
-    signoff sim signoff/alyribbonamp.toml cm --corner "$corner" -j 1
-    signoff sim benches/records.toml cm_loop --corner "$corner" -j 1
-  } > "$work/log_$variant" 2>&1) &
+  run_cm_and_loop "$work" "$variant" "$corner" cm_loop &
 done
 wait
 

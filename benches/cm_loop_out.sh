@@ -10,11 +10,7 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # COPIES
-copy_project() {
-  mkdir -p "$1/build"
-  git ls-files -z | xargs -0 cp --parents -t "$1"
-  cp build/rc_stage.gds "$1/build/"
-}
+source benches/copies.sh
 copy_project "$work/designed"
 copy_project "$work/no_output_caps"
 python3 - "$work/no_output_caps/design/passives.sp" <<'PY' || exit 1
@@ -35,10 +31,7 @@ PY
 # RUNS
 # The copies run at once, one core each.
 for variant in designed no_output_caps; do
-  (cd "$work/$variant" && {
-    signoff sim signoff/alyribbonamp.toml cm --corner "$corners" -j 1
-    signoff sim benches/records.toml cm_loop_out --corner "$corners" -j 1
-  } > "$work/log_$variant" 2>&1) &
+  run_cm_and_loop "$work" "$variant" "$corners" cm_loop_out &
 done
 wait
 
@@ -47,7 +40,7 @@ status=0
 {
   echo "# made by: make $record, which runs benches/cm_loop_out.sh: signoff sim signoff/alyribbonamp.toml cm and"
   echo "# signoff sim benches/records.toml cm_loop_out at $corners, in a copy of the project as it is and in one"
-  echo "# whose damping_out (design/passives.sp) keeps its 4.5 kohm legs and its midpoint but has no capacitors"
+  echo "# whose damping_out (design/passives.sp) keeps its legs and its midpoint but has no capacitors"
   echo "# and no lines; rc_stage extracted (capacitance only), the other blocks schematic. The K tables come"
   echo "# from python3 -m alyribbonamp.post cm_band on the cm run's S-parameters, the impedances from the"
   echo "# cm_loop_out bench's post."

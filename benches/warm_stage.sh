@@ -7,7 +7,7 @@ record=$1
 root=$(pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-corners=tt,ss_cold,ff_hot
+corners=tt,ss_cold,ff_cold,ff_hot
 
 {
   echo "# made by: make $record, which runs benches/warm_stage.sh: signoff sim signoff/alyribbonamp.toml trim --schematic"

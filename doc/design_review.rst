@@ -27,8 +27,9 @@ First review
      - 16 separate Nx 1 CE devices a half, a replica of 16 at the same density, every one with its
        own base ballast (DC degeneration near 3).
      - Trim bench, 200 fixed seeds at ss_hot, ss_cold, ff_cold and ff_hot
-       (``records/trim_seeds.txt``): every one of the 800 samples holds (12.96-15.08 mA), and the
-       stage-to-replica ratio's sigma is 1.42% (ss_hot) to 2.18% (ff_cold) of its mean. The ballast
+       (``records/trim_seeds.txt``, with the 35 um ballasts): every one of the 800 samples holds
+       (13.00-15.08 mA), and the stage-to-replica ratio's sigma is 1.61% (ss_hot) to 2.26% (ff_cold)
+       of its mean. The ballast
        was later cut to 26 kohm (DC degeneration about 1.4) for the class-AB rise (R5), which doubles
        this term against the plan. The replica (24 emitters) now lies in rc_stage's CE rows (T5).
    * - R2
@@ -37,7 +38,7 @@ First review
      - Budget rebuilt on the kit's numbers (7.3% worst plus root sum).
      - Rebuilt from the measured terms in the third review (T5 row). The measured spread closes at
        every corner and crossing; with the stage 0.5 K warmer than the replica added, ff_cold's mean +
-       3 sigma reaches about 15.18 mA against 15.12 mA, so the budget is listed as open in
+       3 sigma reaches about 15.20 mA against 15.12 mA, so the budget is listed as open in
        ``signoff/pending``.
    * - R3
      - PMOS DAC sources on a 1.08 V vdd leave saturation at high codes at ss_cold, so the search
@@ -79,11 +80,13 @@ First review
      - serious
      - cb_bias is a Vbe multiplier (1.8 Vbe of a device at the stage's density) under a small
        share of vcc, so that the low vcc and high Vbe of the slow corners offset each other.
-     - Operating point after trim at every corner (``records/bias_point.txt``): x2 from 0.694 V
-       (ss_hot) to 0.812 V (ff_cold), once the CB base divider was raised for the ten CB devices a
-       side (``notes/cb_bias-divider.md``), so the plan's 0.75 +- 0.05 V window is missed by 6 mV at
-       ss_hot and 12 mV at ff_cold. Q1's Vbc from 0.005 V (ff_hot) to 0.154 V (ss_cold), so Q1 stays
-       out of saturation at every corner. Q1's Vbc under drive is not printed yet.
+     - Operating point after trim at every corner (``records/bias_point.txt``, made again on the
+       final design, with the CB feed's 1 kohm): x2 from 0.631 V (ss_hot) to 0.805 V (ff_cold); Q1's
+       Vbc at DC from 0.021 V (ff_hot) to 0.183 V (ss_cold). The plan's 0.75 +- 0.05 V window gave
+       way to the CE's largest Vbc at OP1dB and the lower Vce peak (V5): with x2 moved 0.2 V lower at
+       the four outer corners OP1dB still rises (``records/x2_headroom.txt``,
+       ``notes/cb_bias-x2-headroom.md``), so Q1's base-collector junction does not set the
+       compression at today's x2.
    * - R7
      - The 5T OTA balances at vdd - Vsg while an inverter trips near vdd/2: offset, and a band
        where cmp is neither 0 nor 1.
@@ -144,8 +147,9 @@ First review
      - The replica now lies in the stage's CE rows and its collector is held at x1's level by
        CB replicas (T5); the mean is set through the Rs'/Rs ratio with the half-LSB offset.
      - Trim with mismatch off at every corner (``records/trim_nominal.txt``): stage-to-replica
-       ratio 1.3330 to 1.3331 against the 32/24 of the emitter counts, Iq after trim 13.89 mA
-       (ff_cold) to 14.21 mA (tt).
+       ratio 1.3292 (ss_hot) to 1.3319 (ff_cold) against the 32/24 of the emitter counts, Iq after
+       trim 13.87 mA (ff_cold) to 14.18 mA (tt), with the 35 um ballasts (1.3330 to 1.3331 with the
+       50 um ones).
    * - R13
      - At ff_hot the inverter's threshold sits far from the OTA's balance, so cmp sticks over a band
        of about 1 LSB.
@@ -241,7 +245,7 @@ the landed netlists and records. The runs below answer each finding.
        devices with wcs passives); the two passives crossings lie outside 16 +- 3. 200 fixed seeds a
        corner at ss_hot, ss_cold, ff_cold and ff_hot (``records/trim_seeds.txt``): codes 10 to 22,
        none at a rail; at the two supply crossings (``records/trim_seeds_crossings.txt``)
-       codes 10 to 21, none at a rail. With the SystemVerilog logic in the cosim bench, Iref far
+       codes 10 to 22, none at a rail. With the SystemVerilog logic in the cosim bench, Iref far
        below and above the range (0.3 and 2.0 mA at ss_hot and ff_hot, ``records/cosim_cases.txt``)
        ends at code 0 and code 31 with done asserted and no unknown bit.
    * - T2
@@ -279,13 +283,15 @@ the landed netlists and records. The runs below answer each finding.
      - The crossing is a corner of the records configuration (``benches/records.toml``), run by
        ``make crossings`` with the other crossings of the ranges.
      - Drive at fast, 85 C, vcc 1.9 V, vdd 1.08 V on the extracted stage
-       (``records/drive_crossing.txt``): OP1dB 3.74 dBm, peak PAE 20.5%, AM-PM 0.25 deg, lower
-       device Vce peak 0.98 V. AM-PM is far inside the review's estimate of 3.4 to 4 deg, because on
-       the extracted stage the OP1dB, and with it the reading point, lies about 5 dB lower than the
-       9.09 dBm of the first run on the schematic. sp and cm at the six crossings on the extracted stage
-       (``records/crossings_sp.txt``, ``records/crossings_cm.txt``): S21 at least 13.96 dB (ss_hot), differential K at least 4.06 and delta at most 0.928 (fast
-       devices with wcs passives), common-mode K at least 2.06 (slow devices with bcs passives) and
-       delta at most 0.880, S11 at most -10.48 dB. Every small-signal row holds at every crossing.
+       (``records/drive_crossing.txt``, the final design): OP1dB 7.17 dBm, peak PAE 18.4%, AM-PM
+       1.39 deg, lower device Vce peak 0.92 V; the AM-PM is below the review's estimate of 3.4 to 4 deg
+       (the record's earlier run, before the output-power work, gave 3.74 dBm and 0.25 deg). sp and
+       cm at the six crossings on the extracted stage, the final design
+       (``records/crossings_sp.txt``, ``records/crossings_cm.txt``): S21 at least 14.23 dB (slow
+       devices with bcs passives), differential K at least 1.42 and delta at most 0.788 (fast devices
+       with wcs passives), common-mode K at least 1.47 (ss_cold) and delta at most 0.881 (fast
+       devices with wcs passives), S11 at most -12.22 dB (ff_hot_low). Every small-signal row holds at
+       every crossing.
    * - T5
      - The replica's collector followed vdd, not x1, and the replica lay away from the stage's heat.
      - serious
@@ -294,12 +300,12 @@ the landed netlists and records. The runs below answer each finding.
        with their bases at vcb hold the replica's collector (rep) near x1's level whatever vdd.
      - 200 fixed seeds at fast, 85 C, vdd 1.08 V and at slow, -20 C, vdd 1.32 V
        (``records/trim_seeds_crossings.txt``): at fast, 85 C, vdd 1.08 V the codes run from
-       10 to 18 and Iq after trim has mean 14.03 mA, sigma 2.32%, mean +- 3 sigma 13.06-15.01 mA;
-       at slow, -20 C, vdd 1.32 V the codes run from 14 to 21 and Iq has mean 14.04 mA, sigma 1.97%,
-       mean +- 3 sigma 13.21-14.87 mA. Each equals its corner at the other vdd (ff_hot and ss_cold
+       10 to 18 and Iq after trim has mean 14.00 mA, sigma 2.38%, mean +- 3 sigma 13.00-14.99 mA;
+       at slow, -20 C, vdd 1.32 V the codes run from 14 to 22 and Iq has mean 13.98 mA, sigma 1.99%,
+       mean +- 3 sigma 13.15-14.82 mA (35 um ballasts). Each equals its corner at the other vdd (ff_hot and ss_cold
        in ``records/trim_seeds.txt``) to within 0.001 mA, so vdd no longer moves the ratio. The stage's 32 CE emitters 0.5 K
-       warmer (``records/trim_warm_stage.txt``): Iq after trim rises by 0.63% at tt, 0.46% at
-       ss_cold and 0.78% at ff_hot, with the codes unchanged. The error budget from these measured
+       warmer (``records/trim_warm_stage.txt``): Iq after trim rises by 0.72% at tt, 0.57% at
+       ss_cold, 1.09% at ff_cold and 0.85% at ff_hot (35 um ballasts), with the codes unchanged. The error budget from these measured
        terms is below.
    * - T6
      - The project's copy of the lock lacked the rows bias_loop_pm and startup_iq.
@@ -326,10 +332,10 @@ The plan's budget summed assumed terms. The terms below are measured, each in th
      - value
      - run
    * - mean of Iq after trim, no mismatch
-     - 13.89 (ff_cold) to 14.21 mA (tt), -0.8% to +1.5%
+     - 13.87 (ff_cold) to 14.18 mA (tt), -0.9% to +1.3%
      - ``records/trim_nominal.txt``
    * - stage-to-replica ratio, one sigma
-     - 1.42% (ss_hot) to 2.18% (ff_cold)
+     - 1.61% (ss_hot) to 2.26% (ff_cold)
      - ``records/trim_seeds.txt``
    * - comparator trip error, one sigma
      - 0.077 to 0.086 LSB (about 0.25% of Iq). The 200-seed records below were run again with the
@@ -339,21 +345,23 @@ The plan's budget summed assumed terms. The terms below are measured, each in th
      - uniform over one LSB, sigma about 0.9%
      - ``records/dac_sweep.txt``
    * - Iq after trim with all of the above, one sigma
-     - 1.71% (ss_hot) to 2.49% (ff_cold)
+     - 1.76% (ss_hot) to 2.49% (ff_cold)
      - ``records/trim_seeds.txt``
    * - mean +- 3 sigma of Iq after trim, 200 seeds
-     - ff_cold 12.96-15.05, ff_hot 13.06-15.01, ss_cold 13.21-14.87, ss_hot 13.31-14.74 mA;
-       fast, 85 C, vdd 1.08 V 13.06-15.01 and slow, -20 C, vdd 1.32 V 13.21-14.87 mA
+     - ff_cold 12.96-15.04, ff_hot 13.00-14.99, ss_cold 13.15-14.82, ss_hot 13.26-14.74 mA;
+       fast, 85 C, vdd 1.08 V 13.00-14.99 and slow, -20 C, vdd 1.32 V 13.15-14.82 mA
      - ``records/trim_seeds.txt``, ``records/trim_seeds_crossings.txt``
    * - stage 0.5 K warmer than the replica (not in the seed runs)
-     - +0.46% to +0.78%
+     - +0.57% (ss_cold) to +1.09% (ff_cold)
      - ``records/trim_warm_stage.txt``
 
-Every mean +- 3 sigma lies inside the specification's 12.88-15.12 mA. Adding the warm-stage term at
-ff_cold (+0.6% of the mean, about 0.08 mA) takes the upper end to about 15.14 mA, outside by about
-0.02 mA, and the 0.78% at ff_hot takes its upper end to 15.12 mA, so the budget does not close with
-the thermal term and stays listed in
-``signoff/pending``. The largest term is the stage-to-replica ratio at the fast corners.
+Every mean +- 3 sigma lies inside the specification's 12.88-15.12 mA (the ballasts at 35 um, the
+records of both seed runs and of the warm stage made again with them). Adding the warm-stage term
+at ff_cold (+1.09% of the mean, about 0.15 mA) takes the upper end to about 15.20 mA, outside by
+about 0.08 mA, and the 0.85% at ff_hot takes its upper end to about 15.11 mA, so the budget does not
+close with the thermal term and stays listed in ``signoff/pending``. The largest term is the
+stage-to-replica ratio at the fast corners, and the warm-stage term is largest at ff_cold, where
+the same 0.5 K is the largest share of VT.
 
 Fourth review, after the stage was drawn
 ----------------------------------------
@@ -499,8 +507,12 @@ schematic.
        largest Vbc at OP1dB and the lower Vce peak at most 1.4 V. The CB feed's 1 kohm lowers x2 by
        about 28 mV at every corner.
      - Stage-currents record: the CE's largest Vbc at OP1dB is 0.45 V (ss_hot) to 0.52 V (ss_cold,
-       ff_cold), and x2 sits at 0.631-0.805 V at DC. No bound on x2 was set from them, so the x2
-       item stays open in ``signoff/pending``.
+       ff_cold), and x2 sits at 0.631-0.805 V at DC. ``records/x2_headroom.txt``: with x2 0.1 and
+       0.2 V lower at ss_hot, ss_cold, ff_cold and ff_hot, OP1dB rises by 0.29-0.41 dB (ss_hot),
+       0.32-0.55 dB (ss_cold), 0.25-0.35 dB (ff_cold) and 0.08-0.12 dB (ff_hot), with the CE's largest
+       Vbc at OP1dB up to 0.55-0.67 V and its least Vce 0.27 V or more. The lower bound on x2 thus
+       lies below today's x2 less 0.2 V (lower not run); the lower Vce peak, 1.05 V at worst, leaves
+       about 0.35 V above today's x2 (an estimate). cb_bias was not moved to take the gain.
    * - V6
      - The x1 tank's own loss at ss_hot's OP1dB is about 0.1 dB, not 0.4-0.8 dB.
      - minor
@@ -534,8 +546,8 @@ schematic.
        moves by under 1 mV. Every stage, replica and mirror-diode ballast went from 50 um to 35 um (about
        26 to 18 kohm), the shortest that holds ff_cold's 200-seed window.
      - Drive on copies, extracted: +0.50 dB at tt and +0.35 dB at ss_hot. Trim at ff_cold, 200
-       seeds, schematic: mean +- 3 sigma 12.93-15.10 mA. The 200-seed record at the other three
-       corners was not re-run. The stage-currents record on the final design: the stage current
+       seeds, schematic: mean +- 3 sigma 12.93-15.10 mA; the 200-seed record at all four corners
+       made again since (``records/trim_seeds.txt``): 12.96-15.04 mA at ff_cold, the widest. The stage-currents record on the final design: the stage current
        rises 4.6% by OP1dB at ss_hot and 5.5% at ss_cold, 12.2% at tt.
    * - V11
      - Without damping_out's capacitors the output pair is active in the common mode (K -1.04 to
@@ -548,4 +560,5 @@ schematic.
        differential mode that damping_out's capacitors used to cover.
      - cm at every corner: 1.38 (ff_cold) to 1.70 (ss_hot), differential K port to port 1.52 or more
        (copy of commit 6363e1e). ``make records/cm_loop_out.txt`` (ff_cold and ss_hot, on
-       600fbe2). Planted fault cb_return_open (the shared node's capacitor left open) fails k_cm.
+       600fbe2, and again on the final design: without damping_out's capacitors 0.70 and 0.91, no
+       port above 1). Planted fault cb_return_open (the shared node's capacitor left open) fails k_cm.

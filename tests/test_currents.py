@@ -48,7 +48,7 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
         columns[f"cb_{side}"] = 7e-3 + level * phasor_wave(omega_t, cb) + 0.1e-3 * np.cos(2 * omega_t)
         columns[f"coil_{side}"] = 7e-3 + level * phasor_wave(omega_t, coil)
         columns[f"x1_network_{side}"] = level * phasor_wave(omega_t, x1_network) + 0.5e-3 * np.cos(2 * omega_t)
-        columns[f"cb_emitter_{side}"] = 7e-3 - emitter_swing[index] * np.cos(omega_t)
+        columns[f"cb_emitter_{side}"] = 7e-3 + 25e-6 * (1 + index) - emitter_swing[index] * np.cos(omega_t)
         columns[f"x1{side}"] = 0.75 + (0.1 + 0.05 * index) * np.cos(omega_t)
         columns[f"x2{side}"] = 0.75 + 0.02 * np.cos(omega_t)
         base = 0.915 - 0.01 * index
@@ -62,7 +62,8 @@ def stage_sweep(folder, cb_scale=(2.0, 2.0), emitter_swing=(6e-3, 6e-3), z_col=1
             "ce_f0": 1e-3, "ce_2f0": 0.2e-3, "cb_f0": cb_scale[index] * 1e-3, "cb_2f0": 0.1e-3,
             "coil_f0": 2.5e-3, "coil_2f0": 0.0, "x1_network_f0": 1.8e-3, "x1_network_2f0": 0.5e-3,
             "ratio": cb_scale[index], "x1_rest_f0": abs(coil - x1_network - ce),
-            "cb_emitter_least": 7e-3 - emitter_swing[index], "ce_vce_least": 0.65 - 0.05 * index,
+            "cb_emitter_least": 7e-3 + 25e-6 * (1 + index) - emitter_swing[index],
+            "ce_vce_least": 0.65 - 0.05 * index, "cb_base_dc": 25e-6 * (1 + index),
             "ce_base_dc": base, "vbce_dc": 0.93, "ballast_drop": 0.93 - base,
             "ce_vbc_largest": base + 3e-3 - 0.75 + 0.1 + 0.05 * index,
             "damping_in_2f0": 0.3e-3 * (1 + index), "damping_out_2f0": 0.4e-3 * (1 + index),
@@ -158,6 +159,9 @@ def check_side(found, expected, point):
     # outp - x2a is 1.25 V plus the difference of two tones
     cb_vce_least = 1.25 - abs(point * expected["port_voltage"] - 0.02)
     assert found["cb_vce_least"] == pytest.approx(cb_vce_least, abs=1e-3)
+    assert found["cb_vce_largest"] == pytest.approx(1.25 + abs(point * expected["port_voltage"] - 0.02), abs=1e-3)
+    # 25 uA on side a and 50 uA on side b: a swapped side or a sign lost shows
+    assert found["cb_base_dc"] == pytest.approx(expected["cb_base_dc"], abs=2e-7)
     for key in ("ce_base_dc", "vbce_dc", "ballast_drop"):
         assert found[key] == pytest.approx(expected[key], abs=2e-4), key
     assert found["ce_vbc_largest"] == pytest.approx(expected["ce_vbc_largest"] + 0.05 * point, abs=2e-4)
@@ -179,8 +183,8 @@ def test_side_figures(tmp_path, cb_scale):
 def test_least_emitter_current_either_side(tmp_path, emitter_swing):
     stage_sweep(tmp_path, emitter_swing=emitter_swing)
     _, stage = currents.stage_results(tmp_path, SUPPLIES)[3]
-    assert stage["sides"]["a"]["cb_emitter_least"] == pytest.approx(7e-3 - emitter_swing[0], abs=2e-5)
-    assert stage["sides"]["b"]["cb_emitter_least"] == pytest.approx(7e-3 - emitter_swing[1], abs=2e-5)
+    assert stage["sides"]["a"]["cb_emitter_least"] == pytest.approx(7e-3 + 25e-6 - emitter_swing[0], abs=2e-5)
+    assert stage["sides"]["b"]["cb_emitter_least"] == pytest.approx(7e-3 + 50e-6 - emitter_swing[1], abs=2e-5)
 
 
 def test_impedances_power_and_efficiency(tmp_path):
@@ -275,6 +279,12 @@ def test_record_writes_the_table_and_figures(tmp_path, capsys):
     assert float(figures["ce_vbc_at_op1db_v"]) == pytest.approx(
         np.interp(op1db, pout, 0.308 + 0.05 * known["drive"]), abs=2e-4)
     assert "interpolated in output power: " in text
+    # Both sides' CB base current together, 25 + 50 uA at every point
+    for label in ("ss", "nearest", "last"):
+        assert float(figures[f"cb_ib_{label}_ua"]) == pytest.approx(75.0, abs=0.2)
+    # x2 swings in phase on both sides and the ports in antiphase, so the sides' largest Vce differ
+    largest = max(1.25 + abs(1.1 * known["sides"][side]["port_voltage"] - 0.02) for side in currents.SIDES)
+    assert float(figures["cb_vce_max_last_v"]) == pytest.approx(largest, abs=1e-3)
     assert len([line for line in text.splitlines() if line[:5].strip().isdigit()]) == 8 * 2 * 2 + 8
 
 

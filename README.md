@@ -4,7 +4,8 @@ alyribbonamp is a 28 GHz differential cascode power amplifier on IHP SG13G2, har
 transmit path of a 28 GHz IoT radio. Each half has sixteen npn13G2 common-emitter devices under ten
 common-base devices on a 2.0 V supply. The interstage coils of the two halves cross and couple (the
 ribbon cell), so that their mutual inductance restores the impedance that the lower devices'
-output capacitance takes and keeps AM-PM flat. Lumped baluns match both ends to 50 ohm. A 14 mA
+output capacitance takes (on the final design the coupling does not flatten AM-PM further; the
+datasheet gives the record). Lumped baluns match both ends to 50 ohm. A 14 mA
 quiescent current is set by a 5-bit bias DAC that a successive-approximation logic block
 (SystemVerilog) trims against a reference current after power-up. `doc/datasheet.md` describes
 the design, its ports, the trim and every figure.

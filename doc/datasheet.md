@@ -52,25 +52,31 @@ each of those capacitors sits on x1, so a 220 pH inductor across x1a and x1b res
 the collectors' own capacitance. It carries no common-mode current, and the CE devices' fundamental
 then reaches the CB emitters with a step-up of only 1.05 to 1.16.
 
-The record `records/ribbon_coupling.txt` (`make records/ribbon_coupling.txt`, extracted stage)
-compares the coils as designed with the same coils uncoupled, once at the designed differential
-inductance (73.5 pH each, no coupling) and once at the designed coil (52.5 pH each, no coupling):
+The record `records/ribbon_coupling.txt` (`make records/ribbon_coupling.txt`, extracted stage, run
+on the final design) compares the coils as designed with the same coils uncoupled, once at the
+designed differential inductance (73.5 pH each, no coupling) and once at the designed coil (52.5 pH
+each, no coupling):
 
 | interstage | corner | S21 | OP1dB | peak PAE | AM-PM |
 |---|---|---|---|---|---|
-| ribbon cell, 52.5 pH, k 0.4 (design) | tt | 17.47 dB | 6.34 dBm | 23.0 % | 0.05 deg |
-| uncoupled, 73.5 pH (equal L_dm) | tt | 17.47 dB | 5.73 dBm | 17.5 % | 0.19 deg |
-| uncoupled, 52.5 pH (equal L) | tt | 17.16 dB | 5.91 dBm | 19.9 % | 0.07 deg |
-| ribbon cell, 52.5 pH, k 0.4 (design) | ff_hot | 15.65 dB | 6.35 dBm | 19.9 % | 0.66 deg |
-| uncoupled, 73.5 pH (equal L_dm) | ff_hot | 15.65 dB | 5.32 dBm | 14.0 % | 0.08 deg |
-| uncoupled, 52.5 pH (equal L) | ff_hot | 15.35 dB | 5.55 dBm | 17.1 % | 0.37 deg |
+| ribbon cell, 52.5 pH, k 0.4 (design) | tt | 17.16 dB | 7.27 dBm | 21.6 % | 0.82 deg |
+| uncoupled, 73.5 pH (equal L_dm) | tt | 17.16 dB | 7.49 dBm | 20.8 % | 0.67 deg |
+| uncoupled, 52.5 pH (equal L) | tt | 16.79 dB | 7.52 dBm | 21.1 % | 0.88 deg |
+| ribbon cell, 52.5 pH, k 0.4 (design) | ff_hot | 15.33 dB | 8.10 dBm | 18.5 % | 1.44 deg |
+| uncoupled, 73.5 pH (equal L_dm) | ff_hot | 15.33 dB | 8.20 dBm | 17.9 % | 0.96 deg |
+| uncoupled, 52.5 pH (equal L) | ff_hot | 15.03 dB | 8.19 dBm | 18.3 % | 1.17 deg |
 
 At equal differential inductance the small-signal response is the same to the last digit, because
-the balanced circuit never excites the common mode. Under drive the coupled coils give 0.6 to 1.0 dB
-more output P1dB and 5 to 6 points more PAE, because the even-harmonic current sees 31.5 pH instead
-of 73.5 pH. The uncoupled 52.5 pH coil gives less differential inductance and 0.3 dB less gain, and
-0.4 to 0.8 dB less output P1dB. With the x1 tuning inductor the AM-PM is small in every case, and
-at ff_hot the coupled coils give the most (0.66 deg against 0.08 to 0.37 deg).
+the balanced circuit never excites the common mode, and the coupling gives the smaller coil the
+larger coil's gain: uncoupled at the same 52.5 pH the stage has 0.30-0.37 dB less S21 and a lower
+differential K. Under drive the final design no longer shows the benefit that the same record
+showed before the output-power work (0.6 to 1.0 dB more OP1dB, 5 to 6 points more PAE): the coupled
+coils give 0.2 to 0.7 points more peak PAE, but 0.1 to 0.25 dB less OP1dB and more AM-PM (0.82
+against 0.67 deg at tt, 1.44 against 0.96 deg at ff_hot) than the uncoupled coil of equal
+differential inductance. The record does not say why; the interstage now carries the x1 tuning
+inductor and the joined CB returns, which both act on the common mode that the coupling lowers. So
+on this design the crossed coils buy the small-signal gain of a larger coil from a smaller one, and
+AM-PM stays far inside the specification's 3 deg with or without them, but they do not flatten it.
 
 ## Output power
 
@@ -117,15 +123,23 @@ held at a low impedance instead at RF. cb_bias sets vcb from a divider of a few 
 each half's bases have eight 385 fF cap_cmim on their own return (gcba, gcbb). The two returns meet
 at one node, so the differential mode sees each return to a virtual ground (a few ohms at 28 GHz),
 and the common mode sees the node's 1 pF. At DC the bases now see about 1.2 kohm, above the plan's
-400 ohm budget for the CB base feed, and that item stays open in `signoff/pending`. The avalanche current then leaves through the base, and the collector can swing
-toward the collector-base breakdown.
+400 ohm budget for the CB base feed, and that item stays open in `signoff/pending`. The avalanche
+current then leaves through the base, and the collector can swing toward the collector-base
+breakdown. The kit's model carries that avalanche: one CB device with its emitter current forced
+turns its DC base current round at Vcb 0.80-1.12 V over the corners (`records/cb_avalanche.txt`),
+and under drive the stage's CB bases pass about 21 uA (ff_cold) and 36 uA (ff_hot) back into the
+feed at OP1dB, which lifts them about 40-45 mV through the 1.2 kohm; the drive figures include it
+(`notes/cb_bias-x2-headroom.md`).
 
 The lower (common-emitter) devices' bases are fed through 18 kohm ballasts, a high impedance at DC,
 so BVceo applies to them. The cascode node x2 sits between 0.63 V (ss_hot) and 0.81 V (ff_cold) over
 the corners (`records/stage_currents.txt`, the final design), because cb_bias tracks the stage's Vbe
 and the 1 kohm feed drops the CB base current, and the
 interstage swing is kept small (omega L_dm I_peak near 0.16 V). The lower devices' Vce then stays below 1.5 V peak over the
-whole drive sweep at every corner (the row vce_lower_peak below, 1.05 V at worst, ff_cold).
+whole drive sweep at every corner (the row vce_lower_peak below, 1.05 V at worst, ff_cold). At
+OP1dB the CB, not the CE, sits at its knee: with x2 moved 0.1 and 0.2 V lower in copies, OP1dB rises
+at every corner run (6.39, 6.68 and 6.80 dBm at ss_hot), while the CE's largest Vbc at OP1dB reaches
+0.55-0.67 V (`records/x2_headroom.txt`). cb_bias was not moved to take that gain.
 
 ## Ports and supplies
 
@@ -186,12 +200,12 @@ testbench.
 ## Quiescent current before and after trim
 
 Before trim the DAC sits at code 16, and the stage current follows process and temperature: the
-row iq_pretrim gives 13.14 mA (ss_hot) to 15.11 mA (ff_hot) with no mismatch. The trim brings the nominal current to 13.89 mA (ff_cold) to 14.21 mA (tt)
+row iq_pretrim gives 13.14 mA (ss_hot) to 15.11 mA (ff_hot) with no mismatch. The trim brings the nominal current to 13.87 mA (ff_cold) to 14.18 mA (tt)
 (`records/trim_nominal.txt`, schematic netlists, which give the same DC as the extracted stage).
 With mismatch, the CI run's 20 fixed seeds a corner give the iq_trim
 range of the table below, and the 200-seed records (`records/trim_seeds.txt`,
-`records/trim_seeds_crossings.txt`) give a mean +- 3 sigma of 12.96 to 15.05 mA at ff_cold, the widest corner, and 13.31 to 14.74 mA at
-ss_hot, the narrowest. The plot `iq_trim.png` below
+`records/trim_seeds_crossings.txt`) give a mean +- 3 sigma of 12.96 to 15.04 mA at ff_cold, the widest corner, and 13.26 to 14.74 mA at
+ss_hot, the narrowest (35 um ballasts). The plot `iq_trim.png` below
 shows the current of each seed before and after trim. The budget behind these figures is in
 `doc/design_review.rst`.
 
@@ -246,16 +260,15 @@ open:
 - The planted fault crossing_swapped (the ribbon coils' x2 ports swapped) is not caught: no row of
   the sp or cm bench moves past its limit with it.
 - The stretch row imd3 (-30 dBc) is given in the table. It follows the output P1dB at each corner.
-- The plan's x2 window gives way to the CE's largest Vbc at OP1dB and the lower Vce peak, but no
-  bound on x2 has been set from them. x2 now sits at 0.63 V (ss_hot) to 0.81 V (ff_cold).
 - The CB bases' DC feed is about 1.2 kohm, above the plan's 400 ohm budget, since the 1 kohm holds
-  the common-mode K below 10 GHz. The collector's breakdown with that base resistance was not
-  simulated.
+  the common-mode K below 10 GHz. The avalanche current that turns the CB base current round at
+  the fast corners lifts the bases about 40-45 mV through it (see "Breakdown and the cascode bias").
 - At the chosen load the CB's least Vce at OP1dB is 0.09-0.13 V at the fast corners, below its knee
   (`records/load_pull.txt`), where the plan holds it above.
-- The Iq budget with a 0.5 K warmer stage added to the seed runs, and the 200-seed trim record,
-  which was re-run with the 35 um ballasts at ff_cold alone.
-- The ribbon-coupling and drive-crossing records were not re-run on the final design.
+- The Iq budget with a 0.5 K warmer stage added to the seed runs: the 200-seed records hold mean
+  +- 3 sigma inside the window at every corner (12.96-15.04 mA at ff_cold), but the warm-stage term
+  (+1.09% at ff_cold, `records/trim_warm_stage.txt`) would take ff_cold's upper end to about
+  15.20 mA.
 
 ## Curves
 

@@ -139,5 +139,22 @@ balun impedances of the same run).
 ## What was not run
 - The joined return, its capacitor and the differential resistor lie outside the drawn cell, so the
   layout did not change. The 32 pH and 20 pH are estimates from the lengths above.
-- The output loop record (`make records/cm_loop_out.txt`) was made on commit 600fbe2 and was not run
-  again on the landed core.
+- The input-side loop record (`make records/cm_loop.txt`) was run again on the final design and its
+  post stopped: at b2, 45 GHz, the device-side impedances of the two sides differ by 6.1% (the
+  post's bound is 5%), where the joined return holds the node near 0.12 ohm, so the device side is the
+  difference of two nearly equal currents, and the 5 ohm resistor's 20 pH lead sits on side b alone.
+  The committed cm_loop record is still that of the design before the joined return.
+
+## Again on the final design
+
+`make records/cm_loop_out.txt` was run again on the final design (the joined returns, the 5 ohm
+resistor across them and damping_out at 25 fF a side with its 150 ohm midpoint and 9 kohm legs), so
+the committed record is now that run; the tables above come from the record as committed at
+600fbe2. With the capacitors: k_cm 1.38 at ff_cold (7 GHz) and 1.70 at ss_hot (4 GHz). With them
+taken out: 0.70 at ff_cold (12.5 GHz) and 0.91 at ss_hot (7.5 GHz), with |S11| and |S22| below 1
+throughout, where 600fbe2 gave -1.04 and -1.24 near 27 GHz with |S22| above 1. Looking into the CB
+collectors a side at 28 GHz without the capacitors: 14.1 - j108 ohm at ff_cold and 10.1 - j96 ohm at
+ss_hot, against -13.7 - j120 and -9.7 - j98 at 600fbe2, so the joined return took the collectors'
+negative resistance away. What is left below 12 GHz sits at the CB bases and their feed (-25 to -28
+ohm looking into them at 10 GHz), which is what the 1 kohm in the feed and damping_out's capacitors
+hold.

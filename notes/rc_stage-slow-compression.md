@@ -180,3 +180,18 @@ largest Vbc at OP1dB there is not measured.
 - The bias benches' vbce load (`benches/vbce_load.inc`, used by the loop and DAC-sweep benches)
   still holds 56 ballasts of l=50u, so the netlist test that ties it to the stage's ballast fails
   until it follows to l=35u.
+
+## Run since
+
+- The 200-seed trim record with the 35 um ballasts at ss_hot, ss_cold, ff_cold and ff_hot
+  (`make records/trim_seeds.txt`, 3 cores, about 70 minutes): every one of the 800 samples holds
+  (13.00-15.08 mA); mean +- 3 sigma 12.96-15.04 mA at ff_cold, 13.00-14.99 at ff_hot, 13.15-14.82 at
+  ss_cold and 13.26-14.74 at ss_hot, with the stage-to-replica ratio's sigma 1.61% (ss_hot) to 2.26%
+  (ff_cold). The ff_cold run above (12.93-15.10 mA) was a separate run of the same corner alone.
+- `make records/trim_warm_stage.txt`, now at ff_cold too: with the stage 0.5 K warmer than the
+  replica, Iq after trim rises 0.72% at tt, 0.57% at ss_cold, 1.09% at ff_cold and 0.85% at ff_hot,
+  so ff_cold's mean + 3 sigma would reach about 15.20 mA; the budget stays open in `signoff/pending`.
+- `make records/trim_nominal.txt`: the nominal codes did not move (16, 18, 17, 14, 14); Iq after trim
+  13.87 (ff_cold) to 14.18 mA (tt).
+- The bias benches' vbce load (`benches/vbce_load.inc`) now carries 35 um ballasts, and the drive
+  sweep at every corner is in the stage-currents record.

@@ -133,7 +133,7 @@ Figures of the landed design (copy of commit 6363e1e with the 35 um ballasts, rc
 Common-mode delta runs from 0.82 to 0.84. The core alone in the differential mode (the cm bench's
 dm figures) is -0.79 to -0.96, now near 29 GHz, and the baluns cover it port to port. damping_out adds
 13.5 fF (tt), 14.9 fF (ss_hot) and 12.1 fF (ff_cold) of differential capacitance, about 27-30 fF a
-side, and 7-8 kohm of differential resistance at 28 GHz (`benches/balun_out.sh`, from the port and
+side, and 7-8 kohm of differential resistance at 28 GHz (the balun_out bench of `benches/records.toml`, from the port and
 balun impedances of the same run).
 
 ## What was not run

@@ -313,9 +313,9 @@ the landed netlists and records. The runs below answer each finding.
      - The lock was copied again, and both rows have their benches (``loop``, ``startup``).
      - ``signoff lock`` in the working tree beside the shared lock: LOCK PASS (a clean clone has
        no lock beside it, where the check is not applicable). In the CI run (``.ci/run`` on a clean
-       clone), loop at every corner: phase margin 63.8 deg (ff_cold) to 73.5 deg (ss_hot), one
-       unity-gain crossing each, bias_dac schematic; startup at every corner, both supply orders,
-       10 ns and 10 us ramps: 13.14 mA (ss_hot) to 15.11 mA (ff_hot), rc_stage extracted and the bias
+       clone of c2c50ca), loop at every corner: phase margin 63.8 deg (ff_cold) to 73.5 deg (ss_hot),
+       one unity-gain crossing each, bias_dac schematic; startup at every corner, both supply orders,
+       10 ns and 10 us ramps: 13.10 mA (ss_hot) to 15.09 mA (ff_hot), rc_stage extracted and the bias
        blocks schematic, every case of a corner equal to the trim bench's untrimmed current at code
        16.
 

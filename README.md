@@ -56,8 +56,8 @@ of the bias blocks for the DC rows, the AM-AM/AM-PM model (fitted per corner to 
 stage) for model_gain and imd3, the RTL in Icarus for sar_logic and the routed logic for the flow
 rows. `doc/datasheet.md` carries the same table with the design around it.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit 0752419 -->
-Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 0752419.
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -77,13 +77,13 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 | pq_total | ≤ 60 | mW | 56.89 |  |  |  |  | met | rc_stage extracted, others schematic |
 | bias_loop_pm | ≥ 45 | deg | 68.94 | 73.54 | 70.29 | 63.83 | 67.96 | met | bias_dac schematic |
 | startup_iq | ≥ 10.5 and ≤ 17.5 | mA | 14.18 | 13.1 | 13.53 | 14.8 | 15.09 | met | rc_stage extracted, others schematic |
-| model_gain | ≤ 0.5 | dB | not run | not run | not run | not run | not run | not run | model fitted to the extracted stage |
+| model_gain | ≤ 0.5 | dB | 0.06434 | 0.0581 | 0.02907 | 0.07621 | 0.07576 | met | model fitted to the extracted stage |
 | sar_logic | ≤ 0 |  | 0 |  |  |  |  | met | RTL in Icarus |
 | flow_setup | ≥ 0 | ns | 78.61 |  |  |  |  | met | routed logic |
 | flow_hold | ≥ 0 | ns | 0.1359 |  |  |  |  | met | routed logic |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | routed logic |
 | sar_cosim | ≥ 12.88 and ≤ 15.12 | mA | 14.18 | 13.91 | 13.95 | 13.87 | 14.15 | met | rc_stage extracted, others schematic |
-| imd3 | ≤ -30 (stretch) | dBc | not run | not run | not run | not run | not run | not run | model fitted to the extracted stage |
+| imd3 | ≤ -30 (stretch) | dBc | -30.64 | -28.19 | -29.3 | -29.59 | -30.63 | stretch, missed | model fitted to the extracted stage |
 | s11 | ≤ -10 (stretch) | dB | -17.01 | -19.16 | -23.3 | -12.5 | -12.08 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
 

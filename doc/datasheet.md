@@ -114,9 +114,10 @@ run's own figures.
 
 ## Breakdown and the cascode bias
 
-The upper (common-base) devices' collectors swing around vccpa and reach 2.85 to 3.26 V over the
-drive sweep at the five corners (collector_peak_v of the drive bench on the extracted stage, CI run
-of d1e3180), so their Vce reaches about 2.5 V, above the npn13G2's 1.6 V BVceo. BVceo is the limit of a device whose base is open, where the avalanche current at the collector
+The upper (common-base) devices' collectors swing around vccpa and reach 3.11 V (ss_hot) to 3.69 V
+(ff_cold) over the drive sweep at the five corners (collector_peak_v of the drive bench on the
+extracted stage, CI run of c2c50ca), and their largest Vce at OP1dB is 2.30-2.81 V (stage-currents
+record's runs, `notes/cb_bias-x2-headroom.md`), above the npn13G2's 1.6 V BVceo. BVceo is the limit of a device whose base is open, where the avalanche current at the collector
 junction flows into the base and is multiplied by the current gain. The upper devices' bases are
 held at a low impedance instead at RF. cb_bias sets vcb from a divider of a few hundred ohms with
 2.4 pF of cap_cmim, and the bases are fed from it through 1 kohm and then 230 ohm a half. In rc_stage
@@ -200,7 +201,7 @@ testbench.
 ## Quiescent current before and after trim
 
 Before trim the DAC sits at code 16, and the stage current follows process and temperature: the
-row iq_pretrim gives 13.14 mA (ss_hot) to 15.11 mA (ff_hot) with no mismatch. The trim brings the nominal current to 13.87 mA (ff_cold) to 14.18 mA (tt)
+row iq_pretrim gives 13.10 mA (ss_hot) to 15.09 mA (ff_hot) with no mismatch. The trim brings the nominal current to 13.87 mA (ff_cold) to 14.18 mA (tt)
 (`records/trim_nominal.txt`, schematic netlists, which give the same DC as the extracted stage).
 With mismatch, the CI run's 20 fixed seeds a corner give the iq_trim
 range of the table below, and the 200-seed records (`records/trim_seeds.txt`,
@@ -215,8 +216,8 @@ Every figure comes from `signoff run signoff/alyribbonamp.toml`, the run of CI, 
 its last column names. The limits are the specification's. Cells with mismatch seeds give the least
 and greatest value over the seeds, with their count.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit 0752419 -->
-Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 0752419.
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -236,13 +237,13 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 | pq_total | ≤ 60 | mW | 56.89 |  |  |  |  | met | rc_stage extracted, others schematic |
 | bias_loop_pm | ≥ 45 | deg | 68.94 | 73.54 | 70.29 | 63.83 | 67.96 | met | bias_dac schematic |
 | startup_iq | ≥ 10.5 and ≤ 17.5 | mA | 14.18 | 13.1 | 13.53 | 14.8 | 15.09 | met | rc_stage extracted, others schematic |
-| model_gain | ≤ 0.5 | dB | not run | not run | not run | not run | not run | not run | model fitted to the extracted stage |
+| model_gain | ≤ 0.5 | dB | 0.06434 | 0.0581 | 0.02907 | 0.07621 | 0.07576 | met | model fitted to the extracted stage |
 | sar_logic | ≤ 0 |  | 0 |  |  |  |  | met | RTL in Icarus |
 | flow_setup | ≥ 0 | ns | 78.61 |  |  |  |  | met | routed logic |
 | flow_hold | ≥ 0 | ns | 0.1359 |  |  |  |  | met | routed logic |
 | flow_violations | ≤ 0 |  | 0 |  |  |  |  | met | routed logic |
 | sar_cosim | ≥ 12.88 and ≤ 15.12 | mA | 14.18 | 13.91 | 13.95 | 13.87 | 14.15 | met | rc_stage extracted, others schematic |
-| imd3 | ≤ -30 (stretch) | dBc | not run | not run | not run | not run | not run | not run | model fitted to the extracted stage |
+| imd3 | ≤ -30 (stretch) | dBc | -30.64 | -28.19 | -29.3 | -29.59 | -30.63 | stretch, missed | model fitted to the extracted stage |
 | s11 | ≤ -10 (stretch) | dB | -17.01 | -19.16 | -23.3 | -12.5 | -12.08 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
 
@@ -251,11 +252,10 @@ gain row on the extracted stage), which ends in SIGNOFF PASS.
 
 ## What is not met
 
-In the CI run named above every binding row is met except model_gain, and the stretch row imd3 has
-no figure. Both come from the model bench, whose drive sweep at ff_hot no longer reached 1 dB of
-compression once OP1dB rose to 8.1 dBm, so the bench stopped and printed nothing at ff_hot. Its sweep
-now aims at an output P1dB of 6 dBm instead of 4 dBm, and `signoff sim signoff/alyribbonamp.toml model` at the five corners on that commit gives model_gain 0.03-0.08 dB and imd3 -28.2 dBc (ss_hot) to -30.6 dBc, outside CI. `signoff/pending` lists what stays
-open:
+In the CI run named above every binding row is met at every corner, and of the two stretch rows
+s11 is met and imd3 is missed at three corners (-28.2 dBc at ss_hot, -30.6 dBc at best). rc_stage
+ends in SIGNOFF PASS; alyribbonamp ends in SIGNOFF OPEN, because one planted fault is not caught.
+`signoff/pending` lists what stays open:
 
 - The planted fault crossing_swapped (the ribbon coils' x2 ports swapped) is not caught: no row of
   the sp or cm bench moves past its limit with it.
@@ -298,20 +298,21 @@ at each corner. The model bench runs the trim, an AC run at 28 GHz and its own e
 transient of the extracted stage, fits the model and gives the two-tone IMD3 (two tones 100 MHz
 apart at 0 dBm each at the output) from the fitted model.
 
-Fitted at each corner by the model bench of the CI run of commit d1e3180 (S21 from its own AC run,
+Fitted at each corner by the model bench of the CI run of commit c2c50ca (S21 from its own AC run,
 G the model's small-signal gain, OP1dB the model's):
 
 | corner | S21 (dB) | G (dB) | A_s (dBm) | p | alpha (deg) | beta | OP1dB (dBm) | IMD3 (dBc) | fit rms (dB, deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 17.47 | 17.48 | 12.18 | 1.13 | -6.85 | 0.00 | 6.51 | -31.8 | 0.007, 0.415 |
-| ss_hot | 15.35 | 15.32 | 10.34 | 1.22 | -7.44 | 0.00 | 5.35 | -28.5 | 0.011, 0.409 |
-| ss_cold | 17.57 | 17.53 | 10.30 | 1.35 | -4.91 | 0.00 | 6.08 | -30.4 | 0.016, 0.438 |
-| ff_cold | 18.17 | 18.20 | 12.79 | 1.03 | -11.67 | 0.00 | 6.19 | -30.8 | 0.009, 0.541 |
-| ff_hot | 15.65 | 15.69 | 14.02 | 0.95 | -19.63 | 0.00 | 6.64 | -31.1 | 0.008, 0.448 |
+| tt | 17.16 | 17.10 | 8.40 | 2.98 | -10.37 | 0.00 | 7.38 | -30.6 | 0.060, 1.25 |
+| ss_hot | 16.17 | 16.11 | 7.60 | 2.91 | -11.69 | 0.15 | 6.53 | -28.2 | 0.057, 1.16 |
+| ss_cold | 18.32 | 18.29 | 8.04 | 2.67 | -10.01 | 0.02 | 6.77 | -29.3 | 0.045, 1.15 |
+| ff_cold | 17.82 | 17.74 | 9.06 | 2.73 | -14.21 | 0.00 | 7.85 | -29.6 | 0.062, 1.92 |
+| ff_hot | 15.33 | 15.25 | 8.55 | 4.15 | -11.85 | 0.00 | 8.04 | -30.6 | 0.064, 1.52 |
 
-The model's small-signal gain lies within 0.5 dB of the transistors' S21 at every corner (row
-model_gain). Its OP1dB lies 0.12 to 0.29 dB above the drive bench's (row op1db in the table above). The phase now
-falls with drive in every corner and the fit drives beta to zero, so the AM-PM term is alpha u^2
-alone, with 0.41 to 0.54 deg rms. The model is memoryless, so it carries no bias drift under
+The model's small-signal gain lies within 0.08 dB of the transistors' S21 at every corner (row
+model_gain, at most 0.5 dB). Its OP1dB lies -0.05 to +0.14 dB from the drive bench's (row op1db in
+the table above). The phase falls with drive at every corner; the fit leaves beta near zero except
+at ss_hot (0.15) and ss_cold (0.02), so the AM-PM term is mostly alpha u^2, with 1.15 to 1.92 deg
+rms. The model is memoryless, so it carries no bias drift under
 drive and no frequency response beyond 28 GHz. `notes/model-transient-step.md` gives the reason
 for its time step.

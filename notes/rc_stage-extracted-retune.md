@@ -220,3 +220,10 @@ the least, which is short of the 6.5 dBm design target. At ss_hot the stage give
 lossless load at its ports and the balun passes 71% of it, 2.7 points below the two-coil bound.
 The remaining levers are the ballast (35 um is the shortest that holds ff_cold's trimmed Iq window)
 and the x1 network, which was not replaced.
+
+A third lever, found after attempt 8 and not taken as an attempt: x2. With a DC source in the CB
+base feed moving x2 down in copies (`make records/x2_headroom.txt`), OP1dB rises at every corner
+run, to 6.68 dBm (0.1 V lower) and 6.80 dBm (0.2 V lower) at ss_hot and to 6.97 and 7.20 dBm at
+ss_cold, since at OP1dB the CB, not the CE, is at its knee (`notes/cb_bias-x2-headroom.md`).
+cb_bias was not changed: a new divider moves the replica's vcb too and needs the drive,
+stage-currents, load-pull and trim records made again.

@@ -3,6 +3,7 @@
 # each in a copy of the project. The coils and baluns stay as designed.
 # usage: benches/bus_scale.sh RECORD [signoff sim options]
 set -uo pipefail
+source benches/copies.sh
 record=$1
 shift
 root=$(pwd)
@@ -16,9 +17,7 @@ figures="gain_ac_db|op1db_dbm|pae_peak_pct|ampm_deg|vce_peak_v"
   echo "# scaled by 0.5, 1 and 2; rc_stage extracted (capacitance only), the other blocks schematic"
   for share in 0.5 1 2; do
     copy="$work/buses_$share"
-    mkdir -p "$copy"
-    git ls-files -z | xargs -0 cp --parents -t "$copy"
-    mkdir -p "$copy/build" && cp build/rc_stage.gds "$copy/build/"
+    copy_project "$copy"
     python3 - "$copy/design/passives.sp" "$share" <<'PY' || { echo "error: no copy scaled by $share"; continue; }
 import re, sys
 path, share = sys.argv[1], float(sys.argv[2])

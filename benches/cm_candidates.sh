@@ -4,6 +4,7 @@
 # except the copy named designed. Each runs cm, and sp where listed, at its corners.
 # usage: benches/cm_candidates.sh RECORD
 set -uo pipefail
+source benches/copies.sh
 record=$1
 root=$(pwd)
 work=$root/build/cm_candidates
@@ -148,9 +149,7 @@ run_candidate() {
   local name=$1 copy="$work/$1"
   local corners benches
   { read -r corners; read -r benches; } < "$work/$name.plan"
-  mkdir -p "$copy/build"
-  git ls-files -z | xargs -0 cp --parents -t "$copy"
-  cp build/rc_stage.gds "$copy/build/"
+  copy_project "$copy"
   if [ "$name" != designed ]; then
     grep -qE "$network" "$copy/$passives" || { echo "error: no x1 damping network to remove"; return 1; }
     sed -i -E "/$network/d" "$copy/$passives"

@@ -1,4 +1,4 @@
-# Shared by the cm-loop record scripts, which run benches in copies of the project; sourced, not run.
+# Shared by the record scripts that run benches in copies of the project; sourced, not run.
 
 # copy_project DIR: the project's tracked files and the drawn stage's GDS, copied into DIR
 copy_project() {

@@ -4,6 +4,7 @@
 # of the project. Everything else stays as designed.
 # usage: benches/ribbon_coupling.sh RECORD
 set -uo pipefail
+source benches/copies.sh
 record=$1
 root=$(pwd)
 work=$(mktemp -d)
@@ -15,9 +16,7 @@ variants="designed uncoupled_equal_ldm uncoupled_equal_l"
 # COPIES
 for variant in $variants; do
   copy="$work/$variant"
-  mkdir -p "$copy"
-  git ls-files -z | xargs -0 cp --parents -t "$copy"
-  mkdir -p "$copy/build" && cp build/rc_stage.gds "$copy/build/"
+  copy_project "$copy"
   python3 - "$copy/design/passives.sp" "$variant" <<'PY' || { echo "error: no copy for $variant" >&2; exit 1; }
 import re, sys
 path, variant = sys.argv[1], sys.argv[2]

@@ -45,7 +45,11 @@ status=0
       [ -f "$table" ] || { echo "error: $corner at $shift_v V: no table written"; status=1; continue; }
       python3 - "$table" "$work/log_$shift_v" "$corner" "$shift_v" <<'PY' || status=1
 import re, sys
+from alyribbonamp.currents import SIDE_COLUMNS
 table, log, corner, shift = sys.argv[1:]
+# A device row is the point, the side and the table's side columns, in their order
+width = 2 + len(SIDE_COLUMNS)
+column = {key: 2 + index for index, (key, _, _) in enumerate(SIDE_COLUMNS)}
 text = open(log).read()
 line = re.search(rf"^stage_currents {corner}: (.*)$", text, flags=re.M)
 if not line:
@@ -53,13 +57,14 @@ if not line:
 figures = dict(re.findall(r"(\w+)=([-0-9.e+]+)", line.group(1)))
 point = int(float(figures["nearest_point"]))
 rows = [row.split() for row in open(table) if re.match(rf"^\s+{point}\s+a\s+-?[0-9]", row)]
-devices = [row for row in rows if len(row) == 16]
+devices = [row for row in rows if len(row) == width]
 if not devices:
     sys.exit(f"error: {corner} at {shift} V: no device row at point {point}")
 row = devices[0]
 print(f"{corner} shift {shift} V: op1db_dbm {float(figures['op1db_dbm']):.3f}, "
       f"ce_vbc_at_op1db_v {float(figures['ce_vbc_at_op1db_v']):.3f}, point {point}: "
-      f"vce_ce_min_v {row[14]}, vce_cb_min_v {row[15]}, cbe_min_ma {row[12]}, "
+      f"vce_ce_min_v {row[column['ce_vce_least']]}, vce_cb_min_v {row[column['cb_vce_least']]}, "
+      f"cbe_min_ma {row[column['cb_emitter_least']]}, "
       f"idc_rise_pct {float(figures['idc_rise_pct']):.2f}, "
       f"cb_ib_nearest_ua {float(figures['cb_ib_nearest_ua']):.1f}, cb_vce_max_nearest_v {float(figures['cb_vce_max_nearest_v']):.3f}, "
       f"cb_ib_last_ua {float(figures['cb_ib_last_ua']):.1f}, cb_vce_max_last_v {float(figures['cb_vce_max_last_v']):.3f}")

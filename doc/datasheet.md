@@ -127,10 +127,10 @@ and the common mode sees the node's 1 pF. At DC the bases now see about 1.2 kohm
 400 ohm budget for the CB base feed, and that item stays open in `signoff/pending`. The avalanche
 current then leaves through the base, and the collector can swing toward the collector-base
 breakdown. The kit's model carries that avalanche: one CB device with its emitter current forced
-turns its DC base current round at Vcb 0.80-1.12 V over the corners (`records/cb_avalanche.txt`),
-and under drive the stage's CB bases pass about 21 uA (ff_cold) and 36 uA (ff_hot) back into the
-feed at OP1dB, which lifts them about 40-45 mV through the 1.2 kohm; the drive figures include it
-(`notes/cb_bias-x2-headroom.md`).
+turns its DC base current round at Vcb 0.80-1.12 V over the corners (`records/cb_avalanche.txt`, DC
+run of the device model), and under drive the stage's CB bases pass about 21 uA (ff_cold) and 36 uA (ff_hot) back into the
+feed at OP1dB, which lifts them about 40-45 mV through the 1.2 kohm (stage-currents runs, extracted
+stage); the drive figures include it (`notes/cb_bias-x2-headroom.md`).
 
 The lower (common-emitter) devices' bases are fed through 18 kohm ballasts, a high impedance at DC,
 so BVceo applies to them. The cascode node x2 sits between 0.63 V (ss_hot) and 0.81 V (ff_cold) over
@@ -140,7 +140,7 @@ interstage swing is kept small (omega L_dm I_peak near 0.16 V). The lower device
 whole drive sweep at every corner (the row vce_lower_peak below, 1.05 V at worst, ff_cold). At
 OP1dB the CB, not the CE, sits at its knee: with x2 moved 0.1 and 0.2 V lower in copies, OP1dB rises
 at every corner run (6.39, 6.68 and 6.80 dBm at ss_hot), while the CE's largest Vbc at OP1dB reaches
-0.55-0.67 V (`records/x2_headroom.txt`). cb_bias was not moved to take that gain.
+0.55-0.67 V (`records/x2_headroom.txt`, extracted stage). cb_bias was not moved to take that gain.
 
 ## Ports and supplies
 
@@ -206,7 +206,7 @@ row iq_pretrim gives 13.10 mA (ss_hot) to 15.09 mA (ff_hot) with no mismatch. Th
 With mismatch, the CI run's 20 fixed seeds a corner give the iq_trim
 range of the table below, and the 200-seed records (`records/trim_seeds.txt`,
 `records/trim_seeds_crossings.txt`) give a mean +- 3 sigma of 12.96 to 15.04 mA at ff_cold, the widest corner, and 13.26 to 14.74 mA at
-ss_hot, the narrowest (35 um ballasts). The plot `iq_trim.png` below
+ss_hot, the narrowest (35 um ballasts, schematic netlists). The plot `iq_trim.png` below
 shows the current of each seed before and after trim. The budget behind these figures is in
 `doc/design_review.rst`.
 

@@ -7,8 +7,10 @@ ribbon cell), so that their mutual inductance restores the impedance that the lo
 output capacitance takes (on the final design the coupling does not flatten AM-PM further; the
 datasheet gives the record). Lumped baluns match both ends to 50 ohm. A 14 mA
 quiescent current is set by a 5-bit bias DAC that a successive-approximation logic block
-(SystemVerilog) trims against a reference current after power-up. `doc/datasheet.md` describes
-the design, its ports, the trim and every figure.
+(SystemVerilog) trims against a reference current after power-up. The code then holds and does not
+follow temperature or supply (at code 16 the current is 13.53 mA at ss_cold and 13.10 mA at ss_hot,
+row iq_pretrim), so a new start retrims after either has moved. `doc/datasheet.md` describes the
+design, its ports, the trim and every figure.
 
 ```
                                                                 vccpa (centre tap, 2.0 V)
@@ -86,6 +88,11 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 | imd3 | ≤ -30 (stretch) | dBc | -30.64 | -28.19 | -29.3 | -29.59 | -30.63 | stretch, missed | model fitted to the extracted stage |
 | s11 | ≤ -10 (stretch) | dB | -17.01 | -19.16 | -23.3 | -12.5 | -12.08 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
+
+pae_peak counts the stage's collector supply (vccpa) alone, as the specification's row defines it,
+and is the largest of the drive bench's eight points, which end 3 dB past the estimated input
+P1dB, so it is a lower bound on the largest PAE over drive. On every supply (vccpa, vcc with the
+replica and the reference current, and vdd) the drive bench prints it as pae_total_pct.
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a
 replica ballast drawn short) is caught by LVS. Every item not met stands in `signoff/pending` with

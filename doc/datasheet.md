@@ -110,7 +110,8 @@ The less inductive load of the load-pull (42 + j117 ohm) gave 8.11 dBm at ss_col
 its run stopped on a time step. The balun's efficiency sits 2.7 points below the bound, most of it
 in damping_out's 9 kohm legs and the capacitors' series resistance. The records were made on the
 final design with the drive sweep of the drive bench, and the electrical table below gives the CI
-run's own figures.
+run's own figures. Its peak PAE counts the stage's collector supply (vccpa) alone; the note under
+the table gives the PAE on every supply.
 
 ## Breakdown and the cascode bias
 
@@ -176,7 +177,9 @@ After reset the logic holds the DAC at mid code 16, so the stage idles near 14 m
 3. Raise start. The logic tries each bit from the MSB down, keeps it when cmp is 1 and clears it
    otherwise.
 4. done rises 30 clock periods (3.0 us at 10 MHz) after the edge that took start. The code holds
-   until the next start, and a new rising start trims again.
+   until the next start, and a new rising start trims again. The code does not follow temperature
+   or supply after the trim (at code 16 the current is 13.53 mA at ss_cold and 13.10 mA at ss_hot,
+   row iq_pretrim), so a new start retrims after either has moved.
 
 Each bit waits SETTLE_CYCLES periods before the comparator is sampled, then passes two flip-flops.
 SETTLE_CYCLES is 4, so the comparator has 400 ns after each code change. The comparator's
@@ -246,6 +249,11 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 | imd3 | ≤ -30 (stretch) | dBc | -30.64 | -28.19 | -29.3 | -29.59 | -30.63 | stretch, missed | model fitted to the extracted stage |
 | s11 | ≤ -10 (stretch) | dB | -17.01 | -19.16 | -23.3 | -12.5 | -12.08 | stretch, met | rc_stage extracted, others schematic |
 <!-- end of electrical table -->
+
+pae_peak counts the stage's collector supply (vccpa) alone, as the specification's row defines it,
+and is the largest of the drive bench's eight points, which end 3 dB past the estimated input
+P1dB, so it is a lower bound on the largest PAE over drive. On every supply (vccpa, vcc with the
+replica and the reference current, and vdd) the drive bench prints it as pae_total_pct.
 
 The stage alone has its own configuration, `signoff/rc_stage.toml` (DRC, LVS, extraction and the
 gain row on the extracted stage), which ends in SIGNOFF PASS.

@@ -58,8 +58,8 @@ of the bias blocks for the DC rows, the AM-AM/AM-PM model (fitted per corner to 
 stage) for model_gain and imd3, the RTL in Icarus for sar_logic and the routed logic for the flow
 rows. `doc/datasheet.md` carries the same table with the design around it.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca -->
-Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca.
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit 46995f3 -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 46995f3.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,8 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 pae_peak counts the stage's collector supply (vccpa) alone, as the specification's row defines it,
 and is the largest of the drive bench's eight points, which end 3 dB past the estimated input
 P1dB, so it is a lower bound on the largest PAE over drive. On every supply (vccpa, vcc with the
-replica and the reference current, and vdd) the drive bench prints it as pae_total_pct.
+replica and the reference current, and vdd) it is 9.88% (ff_hot) to 11.31% (ss_cold)
+(pae_total_pct of the drive bench, same run).
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a
 replica ballast drawn short) is caught by LVS. Every item not met stands in `signoff/pending` with

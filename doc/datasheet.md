@@ -110,8 +110,8 @@ The less inductive load of the load-pull (42 + j117 ohm) gave 8.11 dBm at ss_col
 its run stopped on a time step. The balun's efficiency sits 2.7 points below the bound, most of it
 in damping_out's 9 kohm legs and the capacitors' series resistance. The records were made on the
 final design with the drive sweep of the drive bench, and the electrical table below gives the CI
-run's own figures. Its peak PAE counts the stage's collector supply (vccpa) alone; the note under
-the table gives the PAE on every supply.
+run's own figures. Its peak PAE counts the stage's collector supply (vccpa) alone; on every supply
+the same run gives 9.88% (ff_hot) to 11.31% (ss_cold), as the note under the table says.
 
 ## Breakdown and the cascode bias
 
@@ -219,8 +219,8 @@ Every figure comes from `signoff run signoff/alyribbonamp.toml`, the run of CI, 
 its last column names. The limits are the specification's. Cells with mismatch seeds give the least
 and greatest value over the seeds, with their count.
 
-<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca -->
-Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit c2c50ca.
+<!-- electrical table: made by make tables (python3 -m alyribbonamp.datasheet) from the CI run (.ci/run on a clean clone with an empty HOME) of commit 46995f3 -->
+Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 46995f3.
 
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -253,7 +253,8 @@ Figures from the CI run (.ci/run on a clean clone with an empty HOME) of commit 
 pae_peak counts the stage's collector supply (vccpa) alone, as the specification's row defines it,
 and is the largest of the drive bench's eight points, which end 3 dB past the estimated input
 P1dB, so it is a lower bound on the largest PAE over drive. On every supply (vccpa, vcc with the
-replica and the reference current, and vdd) the drive bench prints it as pae_total_pct.
+replica and the reference current, and vdd) it is 9.88% (ff_hot) to 11.31% (ss_cold)
+(pae_total_pct of the drive bench, same run).
 
 The stage alone has its own configuration, `signoff/rc_stage.toml` (DRC, LVS, extraction and the
 gain row on the extracted stage), which ends in SIGNOFF PASS.

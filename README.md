@@ -9,8 +9,8 @@ datasheet gives the record). Lumped baluns match both ends to 50 ohm. A 14 mA
 quiescent current is set by a 5-bit bias DAC that a successive-approximation logic block
 (SystemVerilog) trims against a reference current after power-up. The code then holds and does not
 follow temperature or supply (at code 16 the current is 13.53 mA at ss_cold and 13.10 mA at ss_hot,
-row iq_pretrim), so a new start retrims after either has moved. `doc/datasheet.md` describes the
-design, its ports, the trim and every figure.
+row iq_pretrim of the CI run in the table below), so a new start retrims after either has moved.
+`doc/datasheet.md` describes the design, its ports, the trim and every figure.
 
 ```
                                                                 vccpa (centre tap, 2.0 V)
@@ -93,7 +93,7 @@ pae_peak counts the stage's collector supply (vccpa) alone, as the specification
 and is the largest of the drive bench's eight points, which end 3 dB past the estimated input
 P1dB, so it is a lower bound on the largest PAE over drive. On every supply (vccpa, vcc with the
 replica and the reference current, and vdd) it is 9.88% (ff_hot) to 11.31% (ss_cold)
-(pae_total_pct of the drive bench, same run).
+(pae_total_pct of the drive bench in the same run, on the extracted stage).
 
 rc_stage is clean in DRC and LVS in `signoff run signoff/rc_stage.toml`, and its layout fault (a
 replica ballast drawn short) is caught by LVS. Every item not met stands in `signoff/pending` with

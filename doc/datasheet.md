@@ -111,7 +111,8 @@ its run stopped on a time step. The balun's efficiency sits 2.7 points below the
 in damping_out's 9 kohm legs and the capacitors' series resistance. The records were made on the
 final design with the drive sweep of the drive bench, and the electrical table below gives the CI
 run's own figures. Its peak PAE counts the stage's collector supply (vccpa) alone; on every supply
-the same run gives 9.88% (ff_hot) to 11.31% (ss_cold), as the note under the table says.
+the same run gives 9.88% (ff_hot) to 11.31% (ss_cold) on the extracted stage, as the note under
+the table says.
 
 ## Breakdown and the cascode bias
 
@@ -179,7 +180,8 @@ After reset the logic holds the DAC at mid code 16, so the stage idles near 14 m
 4. done rises 30 clock periods (3.0 us at 10 MHz) after the edge that took start. The code holds
    until the next start, and a new rising start trims again. The code does not follow temperature
    or supply after the trim (at code 16 the current is 13.53 mA at ss_cold and 13.10 mA at ss_hot,
-   row iq_pretrim), so a new start retrims after either has moved.
+   row iq_pretrim of the CI run in the electrical table), so a new start retrims after either has
+   moved.
 
 Each bit waits SETTLE_CYCLES periods before the comparator is sampled, then passes two flip-flops.
 SETTLE_CYCLES is 4, so the comparator has 400 ns after each code change. The comparator's
@@ -254,7 +256,7 @@ pae_peak counts the stage's collector supply (vccpa) alone, as the specification
 and is the largest of the drive bench's eight points, which end 3 dB past the estimated input
 P1dB, so it is a lower bound on the largest PAE over drive. On every supply (vccpa, vcc with the
 replica and the reference current, and vdd) it is 9.88% (ff_hot) to 11.31% (ss_cold)
-(pae_total_pct of the drive bench, same run).
+(pae_total_pct of the drive bench in the same run, on the extracted stage).
 
 The stage alone has its own configuration, `signoff/rc_stage.toml` (DRC, LVS, extraction and the
 gain row on the extracted stage), which ends in SIGNOFF PASS.
